@@ -1,0 +1,62 @@
+* addsepd: second-order SeP-D switched-capacitor delta-sigma modulator
+.include bias.spice
+.include phasegen.spice
+.include testmux.spice
+.include integrator1.spice
+.include integrator2.spice
+.include quantizer.spice
+
+.subckt addsepd vdd vss clk rst_n inp inn vcm vrefp vrefn dout test_en test_sel
+
+* The stall timer runs only while the first transfer is open, so it fires only on a stall.
+xbias vdd vss vbn vbnc vbp tr1_b timeout bias
+
+xphase vdd vss clk rst_n zcd1 zcd2 timeout y1 y1_b
++ ph1 ph1_b ph2 ph2_b rst qclk tmr_rst dout
++ tr1 tr1_b s1 inp_on inp_on_b inn_on inn_on_b refp1_b refn1 pre1_b ramp1 hold1
++ tr2 tr2_b c3s c3s_b s2 refp2_b refn2 pre2_b ramp2 hold2 phasegen
+
+xmux vdd vss inp inn vcm vrefp vrefn test_en test_sel vinp vinn testmux
+
+xint1 vdd vss vcm vtop vinp vinn vrefp vrefn vo1 zcd1 vbn vbnc
++ ph1 ph1_b ph2 ph2_b rst tr1 tr1_b s1 inp_on inp_on_b inn_on inn_on_b refp1_b refn1 pre1_b ramp1 hold1 integrator1
+
+xint2 vdd vss vcm vtop vo1 vrefp vrefn vo2 zcd2 vbn vbnc
++ ph1 ph1_b ph2 ph2_b rst tr2 tr2_b c3s c3s_b s2 refp2_b refn2 pre2_b ramp2 hold2 integrator2
+
+xquant vdd vss vo2 ph1 ph1_b qclk y1 y1_b quantizer
+
+* island level
+* The top plates sample vtop, nine elevenths of the way from vrefn to vcm (0.82 V), so the
+* islands settle near 0.82 V. At ss the NMOS island switches stop passing the preset lift near
+* 1.05 V, and from vcm (0.9 V) that left too little room above the threshold. Much lower and
+* the ZCD's input pair runs short of tail headroom at ss.
+xrt1 vcm vtm vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 232 kOhm unit, a 2:9 divider draws 0.18 uA from the references
+xrt2 vtm vtop vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
+xrb1 vtop vbm1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
+xrb2 vbm1 vbm2 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
+xrb3 vbm2 vbm3 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
+xrb4 vbm3 vbm4 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
+xrb5 vbm4 vbm5 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
+xrb6 vbm5 vbm6 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
+xrb7 vbm6 vbm7 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
+xrb8 vbm7 vbm8 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
+xrb9 vbm8 vrefn vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
+xdvtop vtop vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF holds vtop while the top plates sample
+
+* bias line decoupling, so switching transients of the ramp sinks don't move the shared gates
+xdvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+xdvbnc vbnc vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+
+* estimated wire loads on the long control nets
+cw_ph1 ph1 vss 10f
+cw_ph2 ph2 vss 10f
+cw_ph1b ph1_b vss 8f
+cw_ph2b ph2_b vss 8f
+cw_vbn vbn vss 10f
+cw_vbnc vbnc vss 6f
+cw_vbp vbp vss 4f
+cw_vinp vinp vss 6f
+cw_vinn vinn vss 6f
+cw_dout dout vss 5f
+.ends addsepd
