@@ -1,0 +1,101 @@
+"""Charge-transfer gain and state retention of the first integrator (benches/ctgain.sp)."""
+
+import os
+
+import numpy as np
+
+from measure.cycles import FIRST_CYCLE_START, cycle_of, held_after_transfer, phase_windows, transfer_ends
+from measure.report import print_figures, run
+from measure.waves import read_table, sample
+
+RATIO = 0.25
+DAC_STEP = 0.45
+FIRST_FITTED_CYCLE = 12
+LEAST_TRANSFERS = 5
+STATE_AFTER_DONE = 1e-6
+COLUMNS = ["v(ph1)", "v(ph2)", "v(tr1)", "v(vo1)", "v(xint1.vx1)", "v(refp1_b)", "v(inp)", "v(inn)", "v(vcm)"]
+
+
+def branch_transfers(table, phase, source, vdd):
+    """(cycle, sampled input, DAC level, state after) of each transfer of one branch."""
+    time = table["time"]
+    windows = phase_windows(time, table[phase], vdd, time[0], time[-1])
+    ends = transfer_ends(time, table["v(tr1)"], windows, vdd)
+    # The capacitor voltage is immune to what later moves vo1 and vx1 together, so we wait for
+    # the switch drops of the ramp to settle out.
+    state = (held_after_transfer(time, table["v(vo1)"], windows, ends, STATE_AFTER_DONE)
+             - held_after_transfer(time, table["v(xint1.vx1)"], windows, ends, STATE_AFTER_DONE))
+    rises = np.array([rise for rise, _ in windows])
+    # C1 stops sampling at the gap before the phase, and uses the reference the transfer selects
+    sampled = sample(time, table[source] - table["v(vcm)"], rises - 20e-9)
+    middle = rises + 0.5 * (ends - rises)
+    level = np.where(sample(time, table["v(refp1_b)"], middle) < vdd / 2, DAC_STEP, -DAC_STEP)
+    cycles = np.array([cycle_of(rise) for rise in rises])
+    return cycles, sampled, level, state
+
+
+def fit_zero_input(before, change, level):
+    """Least-squares a_v, b and leak from transfers without input."""
+    if len(change) < LEAST_TRANSFERS:
+        raise ValueError(f"only {len(change)} transfers without input to fit")
+    design = np.column_stack([-level, np.ones_like(level), -before])
+    (dac_gain, drift, leak), *_ = np.linalg.lstsq(design, change, rcond=None)
+    return dac_gain, drift, leak
+
+
+def branch_figures(cycles, sampled, level, state, step):
+    """Input gain for each step sign, DAC gain and leak of one branch.
+
+    Each transfer moves the state x = vo1 - vx1 by a_u u - a_v v + b - leak x_before, with u the
+    sampled input and v the DAC level, both from vcm. a_v, b and the leak come from the transfers
+    without input; a_u is what a step adds on top of that fit.
+    """
+    keep = cycles[1:] >= FIRST_FITTED_CYCLE
+    before, change = state[:-1][keep], np.diff(state)[keep]
+    applied, used = sampled[1:][keep], level[1:][keep]
+
+    quiet = np.abs(applied) < 0.1 * step
+    dac_gain, drift, leak = fit_zero_input(before[quiet], change[quiet], used[quiet])
+    residual = change - (-dac_gain * used + drift - leak * before)
+
+    gains = {}
+    for sign, label in ((1, "pos"), (-1, "neg")):
+        chosen = np.abs(applied - sign * step) < 0.1 * step
+        if chosen.sum() < LEAST_TRANSFERS:
+            raise ValueError(f"only {chosen.sum()} transfers with a {label} step")
+        gains[label] = float(np.mean(residual[chosen] / applied[chosen]))
+    return gains, float(dac_gain), float(leak)
+
+
+def figures(branches, step=0.225):
+    """branches maps 'p' and 'n' to the (cycles, sampled, level, state) arrays of their transfers."""
+    result, errors, leaks = {}, [], []
+    for name, data in branches.items():
+        gains, dac_gain, leak = branch_figures(*data, step)
+        for label, gain in gains.items():
+            result[f"gain_{name}_{label}"] = gain
+            errors.append(abs(gain / RATIO - 1) * 100)
+        result[f"dac_gain_{name}"] = dac_gain
+        leaks.append(leak)
+    result["gain_error_pct"] = max(errors)
+    result["held_pct"] = 100 * (1 - max(leaks, key=abs))
+    return result
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    table = read_table(os.path.join(folder, "ctgain.txt"), COLUMNS)
+    branches = {
+        "p": branch_transfers(table, "v(ph1)", "v(inp)", vdd),
+        "n": branch_transfers(table, "v(ph2)", "v(inn)", vdd),
+    }
+    result = figures(branches)
+    island = table["v(xint1.vx1)"][table["time"] > FIRST_CYCLE_START]
+    result["vx1_peak_v"] = float(island.max())
+    result["vx1_min_v"] = float(island.min())
+    print_figures(result)
+
+
+if __name__ == "__main__":
+    run(main, "ctgain")

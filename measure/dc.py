@@ -1,0 +1,85 @@
+"""Figures of the whole-modulator DC run (benches/dc.sp)."""
+
+import os
+import re
+
+import numpy as np
+
+from measure.cycles import PERIOD, cycle_start, held_after_transfer, phase_windows, transfer_ends
+from measure.devices import count_mosfets, read_deck
+from measure.report import print_figures, run
+from measure.waves import mean_over, read_table, sample
+
+CYCLES = 160
+MEASURED = (33, 160)
+COLUMNS = ["v(dout)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.tr1)", "v(xdut.tr2)",
+           "v(xdut.vo1)", "v(xdut.vo2)", "i(vsup)"]
+
+
+def bits(time, dout, vdd, first, last):
+    """dout of each cycle, read three quarters into the cycle (it changes at the rising edge)."""
+    at = [cycle_start(cycle) + 0.75 * PERIOD for cycle in range(first, last + 1)]
+    return (sample(time, dout, at) > vdd / 2).astype(int)
+
+
+def supply_power(time, current, vdd, first, last):
+    """Mean power drawn from the supply over whole cycles; ngspice gives the source current negative."""
+    return -vdd * mean_over(time, current, cycle_start(first), cycle_start(last + 1))
+
+
+def latest_done(ends, windows):
+    """Longest time from a phase edge to the end of its transfer (a stalled one counts its whole phase)."""
+    return max(end - rise for (rise, _), end in zip(windows, ends))
+
+
+def figures(table, vdd):
+    time = table["time"]
+    first, last = MEASURED
+    start, stop = cycle_start(first), cycle_start(last + 1)
+    windows = (phase_windows(time, table["v(xdut.ph1)"], vdd, start, stop)
+               + phase_windows(time, table["v(xdut.ph2)"], vdd, start, stop))
+    if len(windows) != 2 * (last - first + 1):
+        raise ValueError(f"found {len(windows)} phases where {2 * (last - first + 1)} were expected")
+
+    result = {
+        "density": float(bits(time, table["v(dout)"], vdd, first, last).mean()),
+        "power_uw": supply_power(time, table["i(vsup)"], vdd, first, last) * 1e6,
+    }
+    for stage in ("1", "2"):
+        ends = transfer_ends(time, table[f"v(xdut.tr{stage})"], windows, vdd)
+        held = held_after_transfer(time, table[f"v(xdut.vo{stage})"], windows, ends)
+        result[f"done{stage}_us"] = latest_done(ends, windows) * 1e6
+        result[f"vo{stage}_min"] = float(held.min())
+        result[f"vo{stage}_max"] = float(held.max())
+    return result
+
+
+def run_cost(log_text, cycles):
+    """Accepted timepoints per cycle and ms per timepoint from ngspice's rusage lines."""
+    points = re.search(r"^Accepted timepoints\s*=\s*(\d+)", log_text, re.M)
+    seconds = re.search(r"^Transient analysis time\s*=\s*([0-9.eE+-]+)", log_text, re.M)
+    if not (points and seconds):
+        raise ValueError("the run log holds no timepoint or analysis-time line")
+    points, seconds = int(points.group(1)), float(seconds.group(1))
+    if points <= 0:
+        raise ValueError("the run log reports no accepted timepoints")
+    return {"points_per_cycle": points / cycles, "ms_per_point": seconds / points * 1e3}
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    table = read_table(os.path.join(folder, "dc.txt"), COLUMNS)
+
+    stream = bits(table["time"], table["v(dout)"], vdd, 1, CYCLES)
+    np.savetxt(os.path.join(folder, "dc_bits.txt"), stream, fmt="%d")
+
+    result = figures(table, vdd)
+    with open(os.path.join(folder, "run.log")) as handle:
+        result.update(run_cost(handle.read(), CYCLES + 2))
+    result["mosfets"] = count_mosfets(read_deck(os.path.join(folder, "run.sp")))
+    print_figures(result)
+
+
+if __name__ == "__main__":
+    run(main, "dc")

@@ -1,0 +1,117 @@
+"""Input-referred circuit noise from the ZCD .noise run and the sampling capacitors."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CLOCK_HZ = 12.8e3
+HALF_PERIOD_S = 0.5 / CLOCK_HZ
+OSR = 64
+BAND_HZ = (0.5, 100.0)
+C1_F = 1.5e-12
+C3_F = 1.5e-12
+CD2_F = 1.125e-12
+B1 = 0.25
+
+
+class NoiseFileError(ValueError):
+    pass
+
+
+def read_spectra(path):
+    """Frequency, output and input-referred noise densities (V/rtHz) from ngspice wrdata."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseFileError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise NoiseFileError(f"{path} can't be read: {error}") from error
+    if data.shape[0] < 10 or data.shape[1] < 4:
+        raise NoiseFileError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, expected 4 columns")
+    frequency, output, input_referred = data[:, 0], data[:, 1], data[:, 3]
+    if not np.array_equal(frequency, data[:, 2]):
+        raise NoiseFileError(f"{path}: the two spectra have different frequency points")
+    if not (np.all(np.isfinite(data)) and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)
+            and np.all(output > 0) and np.all(input_referred > 0)):
+        raise NoiseFileError(f"{path} holds non-positive, unsorted or non-finite values")
+    return frequency, output, input_referred
+
+
+def _loglog(frequency, values, points):
+    return np.exp(np.interp(np.log(points), np.log(frequency), np.log(values)))
+
+
+def threshold_variance(frequency, psd, transfer_sq=None, half_period=None, cycles=400, steps=64):
+    """Integral of psd * |H|^2 over the tabulated range, optionally times 4 sin^2(pi f half_period).
+
+    psd in V^2/Hz, transfer_sq the normalised |H(f)|^2 (1 when omitted). The weighting is
+    integrated exactly up to `cycles` of its period and replaced by its mean of 2 above that,
+    because the spectrum hardly changes over one period there.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    integrand = np.asarray(psd, dtype=float) * (1.0 if transfer_sq is None else np.asarray(transfer_sq, dtype=float))
+    low, high = frequency[0], frequency[-1]
+    smooth = np.geomspace(low, high, 20000)
+
+    if half_period is None:
+        return float(np.trapezoid(_loglog(frequency, integrand, smooth), smooth))
+
+    split = min(high, cycles / half_period)
+    fine = np.union1d(smooth[smooth <= split], np.linspace(low, split, cycles * steps + 1))
+    weight = 4.0 * np.sin(np.pi * fine * half_period) ** 2
+    total = np.trapezoid(_loglog(frequency, integrand, fine) * weight, fine)
+    rest = smooth[smooth >= split]
+    if len(rest) > 1:
+        total += 2.0 * np.trapezoid(_loglog(frequency, integrand, rest), rest)
+    return float(total)
+
+
+def zcd_power(frequency, output, input_referred, half_period=HALF_PERIOD_S, osr=OSR):
+    """In-band differential input-referred power (V^2) of the ZCD threshold, and its parts.
+
+    Each decision sees the first stage's output noise referred back through its DC gain. The
+    modulator takes the difference of two decisions half a period apart, which weights the
+    input-referred PSD with 4 sin^2(pi f T/2) and so cancels the flicker below about 1/T.
+    """
+    gain = output / input_referred
+    transfer_sq = (gain / gain[0]) ** 2
+    psd = input_referred ** 2
+    single = threshold_variance(frequency, psd, transfer_sq)
+    differential = threshold_variance(frequency, psd, transfer_sq, half_period)
+    return {"power": differential / osr, "sigma_single": math.sqrt(single),
+            "sigma_differential": math.sqrt(differential), "dc_gain": float(gain[0])}
+
+
+def ktc_power(capacitance, temp_kelvin, osr=OSR):
+    """4kT/C over the oversampling ratio, for both branches, sampling and transfer."""
+    return 4.0 * BOLTZMANN * temp_kelvin / capacitance / osr
+
+
+def integrator_power_gain(b1=B1, clock=CLOCK_HZ, band=BAND_HZ):
+    """Mean of b1^2 |1/(1 - z^-1)|^2 over the band, from the closed form of the integral of 1/sin^2."""
+    scale = math.pi / clock
+    low, high = band
+    integral = (1.0 / math.tan(scale * low) - 1.0 / math.tan(scale * high)) / scale
+    return b1 ** 2 * integral / (4.0 * (high - low))
+
+
+def second_integrator_power(temp_kelvin, c3=C3_F, cd2=CD2_F, osr=OSR):
+    """kT/C of C3 and Cd2 at the second integrator's input, referred to the modulator input.
+
+    Cd2's charge noise appears at the second integrator's input scaled by C3, so both
+    capacitors add up as 4kT (C3 + Cd2) / C3^2.
+    """
+    at_input = 4.0 * BOLTZMANN * temp_kelvin * (c3 + cd2) / c3 ** 2 / osr
+    return at_input / integrator_power_gain()
+
+
+def estimate(frequency, output, input_referred, temp_celsius):
+    """Input-referred rms noise in uV: total, ZCD part and kT/C part."""
+    kelvin = temp_celsius + 273.15
+    zcd = zcd_power(frequency, output, input_referred)
+    ktc = ktc_power(C1_F, kelvin) + second_integrator_power(kelvin)
+    return {"noise_uv": math.sqrt(zcd["power"] + ktc) * 1e6, "noise_zcd_uv": math.sqrt(zcd["power"]) * 1e6,
+            "noise_ktc_uv": math.sqrt(ktc) * 1e6, "zcd": zcd}
