@@ -35,7 +35,7 @@ cdout dout 0 10f
 * the threshold in phase 2, which throws the output common modes about 0.3 V off (the second one
 * also takes half of the first one's error through C3).
 ikick1 0 xdut.xint1.xcm.vi pulse(0 0.28u {kick} 10n 10n 1u 1)
-ikick2 0 xdut.xint2.xcm.vi pulse(0 0.06u {kick} 10n 10n 1u 1)
+ikick2 0 xdut.xint2.xcm.vi pulse(0 0.1u {kick} 10n 10n 1u 1)
 
 .save v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2)
 .tran 0.5u {54*tclk+2u}

@@ -1,0 +1,192 @@
+# addsepd
+
+addsepd is a second-order switched-capacitor delta-sigma modulator for the readout channel of a
+bridge and biopotential sensor chip in SKY130. It converts a differential input of up to ±0.9 V
+around a 0.9 V common mode at 12.8 kHz into one bit a cycle, aiming at 70 dB SNDR in a 100 Hz
+band, under 20 uW from 1.8 V. Each integrator is one comparator-based charge conveyor that serves
+the positive branch in phase 1 and the negative branch in phase 2 (single-ended processed
+differential, SeP-D), with one sampling capacitor shared by both branches. The offset and flicker
+noise of that shared conveyor land equally on both branches and cancel in the difference.
+
+```
+ inp, inn                vcm, vrefp, vrefn (from the bench)
+    |                          |
+ +---------+ vinp  +-------------+  vo1  +-------------+  vo2  +-----------+
+ | testmux |------>| integrator1 |------>| integrator2 |------>| quantizer |
+ +---------+ vinn  | C1, C2p/n,  |       | C3, Cd2,    |       | Cq,       |
+  test_en,         | conveyor,   |       | C4p/n,      |       | StrongARM,|
+  test_sel         | CMFB        |       | conveyor,   |       | SR latch  |
+                   +-------------+       | CMFB        |       +-----------+
+                     ^        |zcd1      +-------------+             | y1
+                     |        v            ^        |zcd2            v
+ clk, rst_n --> +--------------------------------------------------------+
+                |  phasegen: phases, presets, self-timed sequence,      |--> dout
+                |  DAC history y(n-1), y(n-3), output register           |
+                +--------------------------------------------------------+
+                     | stall timer reset     ^ timeout
+                +---------+
+                |  bias   |  vbn, vbnc to every conveyor and CMFB
+                +---------+
+```
+
+## Results
+
+Figures are from the schematic (transistors with estimated wire loads), each run named beside
+it. `signoff` is the project's sign-off tool and judges these rows from
+`signoff/addsepd.toml`. Only a last line of SIGNOFF PASS is signed off; while items stand in
+`signoff/pending` the run ends SIGNOFF OPEN.
+
+| Row | Limit | Figure | Run | From |
+| --- | --- | --- | --- | --- |
+| density_tt | 0.73 to 0.77 at tt | 0.742 | dc at tt | schematic |
+| density | 0.73 to 0.77, every corner | 0.742 at tt, ss and ff | dc at tt, ss, ff | schematic |
+| density_mismatch | 0.73 to 0.77, 4 samples | 0.734 to 0.742 (lowest in sample 2) | dc at tt, `--samples 4` | schematic |
+| power | at most 20 uW at tt | 2.57 uW (ss 2.10, ff 3.65) | dc at tt, ss, ff | schematic |
+| ct_gain_error | within 1 % | 0.12 % at tt, 1.21 % at ss (missed), 0.17 % at ff | ctgain at tt, ss, ff | schematic (the row is meant for the extracted layout) |
+| noise | at most 40 uV rms, ss at 85 C | 22.9 uV rms | noise at ss, 85 C | schematic estimate |
+| noise_stretch | at most 20 uV rms (stretch) | 22.9 uV rms (missed) | noise at ss, 85 C | schematic estimate |
+| cm_settle | at most 16 cycles | 7 cycles at tt, 6 at ss, 7 at ff | cmfb at tt, ss, ff | schematic |
+| bias_startup | at most 50 us | 9.2 us at tt, 10.6 at ss, 7.6 at ff | startup at tt, ss, ff | schematic |
+
+Each run is `signoff sim signoff/addsepd.toml BENCH --corner CORNER`, made on 2026-12-23 with the
+design as committed. The dc runs also print the worst times from a phase edge to done1 (3.45 us at
+tt, 4.18 us at ss, 2.71 us at ff, up to 4.68 us in the mismatch samples) and done2 (6.46, 6.81 and
+5.58 us, up to 8.77 us under mismatch), and the held outputs stay within 0.52 to 1.27 V (vo1) and
+0.66 to 1.10 V (vo2) at every corner. In the ctgain runs a branch keeps 99.98 % of its state over a
+swap at tt (99.72 % at ss) and vx1 peaks at 1.40 V at tt and 1.51 V at ff. The ct_gain_error miss
+at ss is open in `signoff/pending` (doc/notes/ct-gain-ss.md).
+
+Rows that need parts not built yet (the model, the test controller, the flow and the drawn
+first integrator) are listed in `signoff/pending` with their reasons.
+
+## How it works
+
+Each cycle runs the loop
+
+    x1(n) = x1(n-1) + 0.25 u - 0.25 v(y(n-3))
+    x2(n) = x2(n-1) + 0.5 x1(n) - 0.375 v(y(n-1))
+    y(n)  = sign(x2p - x2n)
+
+for each branch, with u the branch input and v the DAC level (±0.45 V), both from vcm. The first
+integrator's feedback is delayed by one more cycle than in a plain second-order loop because the
+quantizer only decides once both branches of the second integrator are done.
+
+A transfer presets its conveyor output to vdd for a fixed 250 ns, which lifts the island above
+the threshold, and then sinks a constant current (1.0 uA in the first integrator, 0.6 uA in the
+second) until the ZCD sees the island cross its threshold. The first transfer of each phase starts
+at the phase edge, and the second starts when the first is done and C3 has taken its sample, so
+the sequence is self-timed from the two ZCDs. A ZCD that already reads below the threshold after
+the preset ends the transfer at once, a clean clip at vdd. A timer from the bias current ends a
+first transfer that stalls.
+
+Every capacitor joins an island only for its own transfer, and both plates of the integrating
+capacitors are switched, so the idle branch's charge floats untouched. The top plates of the
+sampling capacitors sample vtop (0.82 V, from a divider between vcm and vrefn), which sets where
+the islands rest. The NMOS island switches stop passing the preset lift near 1.05 V at ss, so the
+islands must rest well below that. The common mode of each integrator is held by its own loop: a
+sense capacitor rides on vo during the transfer, dumps into a small OTA integrator, and a hold
+passes the result to the ZCD threshold once per cycle. The threshold step moves vo at once, which
+damps that loop, and it settles an upset of 0.3 to 0.4 V in six or seven cycles (cmfb at tt, ss and
+ff).
+
+The common-mode rejection at low frequency is set by the half-cycle between the two branches'
+sampling instants, about 38 dB at 50 Hz.
+
+## Waveforms
+
+One cycle of the dc run at tt: each transfer presets its output to vdd, ramps down and trips, and
+the second integrator starts once the first is done.
+
+![Transfers of cycle 100](doc/img/transfer.png)
+
+The held outputs of both branches over the whole dc run at tt:
+
+![Integrator states](doc/img/states.png)
+
+The output common modes in the cmfb run at tt, after both loops are kicked in cycle 12:
+
+![Common-mode settling](doc/img/cm_settle.png)
+
+The three plots are generated files, drawn by `doc/plots.py` from the dc and cmfb runs at tt
+(`build/venv/bin/python doc/plots.py DC_RUN_FOLDER CMFB_RUN_FOLDER`).
+
+## Blocks
+
+| Block | File | Function | MOSFETs |
+| --- | --- | --- | --- |
+| First integrator | spice/integrator1.spice | C1 (2 x 0.75 pF), C2p and C2n (8 x 0.75 pF each), switches, conveyor, CMFB | 47 |
+| Second integrator | spice/integrator2.spice | C3 (4 x 0.375 pF), Cd2 (3 x 0.375 pF), C4p and C4n (8 x 0.375 pF each), switches, conveyor, CMFB | 47 |
+| Charge conveyor | spice/conveyor.spice | ZCD, cascode ramp sink, preset switch | 21 (in each integrator) |
+| ZCD | spice/zcd.spice | two-stage comparator, cascoded NMOS input pair | 9 (in each conveyor) |
+| CMFB | spice/cmfb.spice | sense capacitor, OTA integrator, hold | 10 (in each integrator) |
+| Quantizer | spice/quantizer.spice | Cq, StrongARM latch, SR latch | 35 |
+| Bias | spice/bias.spice | constant-gm reference with res_high_po, start-up, cascode bias, stall timer | 36 |
+| Phase generator | spice/phasegen.spice | sky130_fd_sc_hd cells and RC delays: phases, sequencers, DAC history, output register | 259 |
+| Test input | spice/testmux.spice | normal path, zero and quarter-scale divider (held in normal mode) | 22 |
+| Top | spice/addsepd.spice | the modulator | 446 |
+
+The MOSFET counts include the standard cells' transistors and come from `measure/devices.py` on
+the netlist of the dc run. Sizes are derived by `sizing/gmid.py` (gm/ID tables from ngspice
+sweeps), `sizing/conveyor.py` (ZCD and ramp sink) and `sizing/switches.py` (every switch, from
+on-resistance at ss and off-leakage at ff). `make sizing` reruns them.
+
+## Pins
+
+| Pin | Direction | Description |
+| --- | --- | --- |
+| vdd, vss | supply | 1.8 V (1.71 to 1.89 V) |
+| clk | input | 12.8 kHz sampling clock, 50 % duty, high is phase 1 |
+| rst_n | input | low clears the integrators and the DAC history |
+| inp, inn | analog input | differential input, ±0.9 V full scale around vcm |
+| vcm | analog input | 0.9 V |
+| vrefp, vrefn | analog input | 1.35 V and 0.45 V |
+| dout | output | one bit a cycle, changes on the rising edge of clk |
+| test_en, test_sel | input | production test mode (not used yet, tie low) |
+
+## Getting started
+
+The tools come with the machine: ngspice, the SKY130 PDK under `$PDK_ROOT` and `signoff`, the
+project's sign-off command. `signoff` is required; a run is only signed off when its last line
+reads SIGNOFF PASS.
+
+    make dc       # the whole modulator at typical: prints density, power and the cost figures
+    make check    # unit tests, then signoff run on signoff/addsepd.toml, then the pending list
+
+Both set up a Python environment in `build/venv` first. `make check` is what CI runs
+(`.ci/run`).
+
+## Simulation cost
+
+| Figure | tt | ss | Budget |
+| --- | --- | --- | --- |
+| MOSFETs in the modulator, standard cells included | 446 | 446 | under 450 |
+| Accepted timepoints a cycle | 3,245 | 3,231 | |
+| Milliseconds a timepoint | 5.72 | 5.77 | |
+| Wall time of one dc run (162 cycles, one core) | 50 min | 50 min | under 15 min at ss |
+
+The figures come from the dc runs at tt and ss above, made with nine ngspice runs sharing the
+eight cores of the machine. The run is over its time budget, so the item stands in
+`signoff/pending` (doc/notes/run-cost.md). Most timepoints go to the events of the phase generator
+and the done latches, not to the ramps.
+
+Every bench runs with method=gear, reltol=1e-4 and trtol=1. Looser settings let latches of the
+standard cells flip inside a time step and misplace ZCD trips (doc/notes/simulator-tolerance.md).
+
+## Noise
+
+The noise bench gives an estimate of circuit noise alone, without quantization noise: the first
+ZCD's threshold noise from .noise (with the flicker part of two decisions half a period apart
+cancelled by the differential) plus kT/C of the sampling capacitors at the corner's temperature,
+referred to the input over 0.5 to 100 Hz. ngspice has no periodic noise analysis, so this is not
+a simulation of the clocked circuit.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| spice | one block a file |
+| benches | the signoff benches; benches/blocks holds block benches used while sizing |
+| measure | Python that turns bench output into figures, with tests in tests/ |
+| sizing | gm/ID tables and sizing scripts |
+| signoff | configuration, the locked limits and the pending list |
+| doc | design review table, design notes, datasheet |

@@ -1,0 +1,63 @@
+# addsepd datasheet
+
+addsepd is a second-order switched-capacitor delta-sigma modulator in SKY130 for bridge and
+biopotential readout. It samples a differential input at 12.8 kHz and gives one bit a cycle.
+Both integrators process the two branches of the differential signal with one single-ended
+comparator-based charge conveyor each, in alternate clock phases (SeP-D), so the conveyor's offset
+and low-frequency noise are common to both branches.
+
+## Operating conditions
+
+| Quantity | Value |
+| --- | --- |
+| Supply vdd | 1.8 V (1.71 to 1.89 V) |
+| Temperature | -20 to 85 C |
+| Clock | 12.8 kHz, 50 % duty, high is phase 1 |
+| vcm, vrefp, vrefn | 0.9 V, 1.35 V, 0.45 V, from the system |
+| Input | ±0.9 V differential full scale around vcm |
+| Loop coefficients | a1 = b1 = 0.25, a2 = 0.375, b2 = 0.5 |
+| Capacitors (cap_mim_m3_1) | C1 1.5 pF, C2p and C2n 6 pF, C3 1.5 pF, Cd2 1.125 pF, C4p and C4n 3 pF |
+
+## Performance
+
+| Parameter | Condition | Value | Limit | From |
+| --- | --- | --- | --- | --- |
+| Ones density | 0.45 V differential DC input, 128 bits after 32 cycles | 0.742 at tt, ss and ff | 0.73 to 0.77 | schematic, dc |
+| Ones density under mismatch | tt, 4 samples | 0.734 to 0.742 | 0.73 to 0.77 | schematic, dc |
+| Supply power | tt (ss, ff) | 2.57 uW (2.10, 3.65) | at most 20 uW at tt | schematic, dc |
+| Charge-transfer gain error, first integrator | against C1/C2 = 0.25 | 0.12 % at tt, 1.21 % at ss, 0.17 % at ff | within 1 % | schematic, ctgain |
+| Input-referred noise | 0.5 to 100 Hz, ss at 85 C | 22.9 uV rms | at most 40 uV rms | schematic estimate, noise |
+| Common-mode settling | 0.25 V error to within 25 mV | 7 cycles at tt, 6 at ss, 7 at ff | at most 16 cycles | schematic, cmfb |
+| Bias start-up | to within 5 % after a 10 us supply ramp | 9.2 us at tt, 10.6 us at ss, 7.6 us at ff | at most 50 us | schematic, startup |
+| Latest done1, done2 after the phase edge | tt, ss, ff | 3.45, 4.18, 2.71 us; 6.46, 6.81, 5.58 us | | schematic, dc |
+| MOSFETs | standard cells included | 446 | | netlist of the dc run |
+
+Each figure is from `signoff sim signoff/addsepd.toml BENCH --corner CORNER` of 2026-12-23 on the
+schematic. The charge-transfer gain misses its limit at ss, and that row is still open.
+
+The noise figure is an estimate of circuit noise alone (ZCD noise from .noise plus kT/C),
+without quantization noise. SNDR, SFDR and the production-test counts need the real-number model
+and the test controller, which are not built yet.
+
+## Pins
+
+| Pin | Direction | Description |
+| --- | --- | --- |
+| vdd, vss | supply | |
+| clk | input | sampling clock |
+| rst_n | input | low clears the integrators, their common-mode loops and the DAC history; hold it for two cycles |
+| inp, inn | analog input | differential input; each is sampled on 1.5 pF through a switch of up to 50 kOhm |
+| vcm, vrefp, vrefn | analog input | each switches a 1.5 pF capacitor twice a cycle |
+| dout | output | one bit a cycle, valid from a few ns after the rising clock edge; it is the decision of the cycle before |
+| test_en, test_sel | input | production test (tie low; the test controller is not built yet) |
+
+## Notes for use
+
+The two branches are sampled half a cycle apart, so a common-mode input at frequency f appears as
+a differential one attenuated by 2 sin(pi f T/2), about 38 dB at 50 Hz (calculated). A bridge or
+electrode front end should keep its common mode steady at mains frequency.
+
+A transfer whose ZCD already reads below its threshold after the 250 ns preset ends at once with
+its output at vdd. A stalled first transfer is ended by a timer after 15 to 22 us. Recovery from
+overload has not been characterised yet. At ss a large common-mode upset of the second integrator
+left it in a clipping cycle (doc/notes/overload-lockup-ss.md), so apply rst_n after an overload.
