@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import cmfb, dc  # noqa: E402
-from measure.cycles import PERIOD, cycle_start, held_after_transfer, phase_windows, transfer_ends  # noqa: E402
+from measure.cycles import PERIOD, branch_states, cycle_start  # noqa: E402
 from measure.waves import read_table  # noqa: E402
 
 IMAGES = Path(__file__).resolve().parent / "img"
@@ -42,16 +42,10 @@ def transfer_plot(table, cycle, path, shown_us=12.0):
 
 
 def states_plot(table, vdd, path):
-    time = table["time"]
-    first, last = 1, dc.CYCLES
-    windows = {name: phase_windows(time, table[name], vdd, cycle_start(first), cycle_start(last + 1))
-               for name in ("v(xdut.ph1)", "v(xdut.ph2)")}
     figure, axes = plt.subplots(2, 1, figsize=(7, 3.8), sharex=True)
     for axis, stage in zip(axes, ("1", "2")):
-        for name, label in (("v(xdut.ph1)", "p"), ("v(xdut.ph2)", "n")):
-            ends = transfer_ends(time, table[f"v(xdut.tr{stage})"], windows[name], vdd)
-            held = held_after_transfer(time, table[f"v(xdut.vo{stage})"], windows[name], ends)
-            axis.plot(np.arange(first, first + held.size), held, ".", ms=3, label=f"branch {label}")
+        for held, label in zip(branch_states(table, stage, vdd, 1, dc.CYCLES), ("p", "n")):
+            axis.plot(np.arange(1, 1 + held.size), held, ".", ms=3, label=f"branch {label}")
         axis.set_ylabel(f"vo{stage} held (V)")
         axis.legend(fontsize=7, loc="upper right")
     axes[1].set_xlabel("cycle")
@@ -63,7 +57,7 @@ def states_plot(table, vdd, path):
 def settle_plot(table, vdd, path):
     figure, axis = plt.subplots(figsize=(7, 2.8))
     for stage in ("1", "2"):
-        positive, negative = cmfb.output_states(table, stage, vdd)
+        positive, negative = branch_states(table, stage, vdd, cmfb.DISTURBED_CYCLE, cmfb.LAST_CYCLE)
         common = (positive + negative) / 2
         axis.plot(np.arange(cmfb.DISTURBED_CYCLE, cmfb.DISTURBED_CYCLE + common.size), common * 1e3,
                   ".-", ms=3, lw=0.8, label=f"integrator {stage}")

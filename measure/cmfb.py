@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from measure.cycles import cycle_start, held_after_transfer, phase_windows, transfer_ends
+from measure.cycles import branch_states
 from measure.report import print_figures, run
 from measure.waves import read_table
 
@@ -46,25 +46,11 @@ def figures(states):
     return result
 
 
-def output_states(table, stage, vdd):
-    """(p, n) output of one integrator after each of its transfers, from the disturbed cycle on."""
-    time = table["time"]
-    start, stop = cycle_start(DISTURBED_CYCLE), cycle_start(LAST_CYCLE + 1)
-    states = []
-    for phase in ("v(xdut.ph1)", "v(xdut.ph2)"):
-        windows = phase_windows(time, table[phase], vdd, start, stop)
-        if len(windows) != LAST_CYCLE - DISTURBED_CYCLE + 1:
-            raise ValueError(f"found {len(windows)} {phase} pulses in the measured cycles")
-        ends = transfer_ends(time, table[f"v(xdut.tr{stage})"], windows, vdd)
-        states.append(held_after_transfer(time, table[f"v(xdut.vo{stage})"], windows, ends))
-    return tuple(states)
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = read_table(os.path.join(folder, "cmfb.txt"), COLUMNS)
-    states = {"cm1": output_states(table, "1", vdd), "cm2": output_states(table, "2", vdd)}
+    states = {f"cm{stage}": branch_states(table, stage, vdd, DISTURBED_CYCLE, LAST_CYCLE) for stage in ("1", "2")}
     print_figures(figures(states))
 
 

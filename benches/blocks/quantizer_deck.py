@@ -51,7 +51,7 @@ for k in range(count):
 tlast = start(count - 1)
 tend = tlast + 1.4e-6
 
-def pwl(name, node, points, invert=False):
+def pwl(name, node, points):
     out = [f"{name} {node} 0 pwl("]
     for k in range(0, len(points), 3):
         out.append("+ " + " ".join(points[k:k + 3]))
