@@ -77,15 +77,16 @@ def main():
     if zcd["dc_gain"] < 10:
         print(f"the ZCD first stage has a DC gain of {zcd['dc_gain']:.2f}, so it is not biased at its threshold")
         return 1
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    print(f"# corner {os.environ.get('SIGNOFF_CORNER', '?')} at {os.environ['SIGNOFF_TEMP']} C and {vdd:g} V")
+    print(f"# corner {os.environ['SIGNOFF_CORNER']} at {os.environ['SIGNOFF_TEMP']} C and {os.environ['SIGNOFF_VDD']} V")
     print("# This is an estimate of circuit noise alone, without quantization noise.")
     print(f"# ZCD first stage DC gain {zcd['dc_gain']:.1f}, threshold noise {zcd['sigma_single'] * 1e6:.1f} uV rms "
           f"per decision and {zcd['sigma_differential'] * 1e6:.1f} uV rms on the difference of two decisions")
-    print("# kT/C covers C1 directly and C3 with Cd2 referred through the first integrator.")
+    print("# kT/C covers C1 directly, and C3 with Cd2 through the first integrator's gain. The second ZCD is")
+    print("# referred the same way. vtop's divider noise is inside C1's kT/C, which holds for the whole RC network")
+    print("# that C1 samples from.")
     print("# Left out: the CMFB sense capacitors and the held thresholds, which act on the common mode only,")
     print("# and Cq, whose noise the loop shapes like quantization noise.")
-    for name in ("noise_uv", "noise_zcd_uv", "noise_ktc_uv"):
+    for name in ("noise_uv", "noise_zcd1_uv", "noise_ktc1_uv", "noise_ktc2_uv", "noise_zcd2_uv"):
         print(f"{name} = {result[name]:.3f}")
     return 0
 

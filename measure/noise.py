@@ -90,28 +90,52 @@ def ktc_power(capacitance, temp_kelvin, osr=OSR):
     return 4.0 * BOLTZMANN * temp_kelvin / capacitance / osr
 
 
-def integrator_power_gain(b1=B1, clock=CLOCK_HZ, band=BAND_HZ):
-    """Mean of b1^2 |1/(1 - z^-1)|^2 over the band, from the closed form of the integral of 1/sin^2."""
-    scale = math.pi / clock
-    low, high = band
-    integral = (1.0 / math.tan(scale * low) - 1.0 / math.tan(scale * high)) / scale
-    return b1 ** 2 * integral / (4.0 * (high - low))
+def shaped_band_integral(b1=B1, clock=CLOCK_HZ, band=BAND_HZ):
+    """Integral over the band of |1 - z^-1|^2 / b1^2, in Hz.
 
-
-def second_integrator_power(temp_kelvin, c3=C3_F, cd2=CD2_F, osr=OSR):
-    """kT/C of C3 and Cd2 at the second integrator's input, referred to the modulator input.
-
-    Cd2's charge noise appears at the second integrator's input scaled by C3, so both
-    capacitors add up as 4kT (C3 + Cd2) / C3^2.
+    Noise added at the second integrator's input reaches the output like the input does, but
+    divided by the first integrator's gain b1 / (1 - z^-1), so its input-referred PSD carries
+    this weight. The closed form of the integral of 4 sin^2(pi f / fs) is 2f - sin(2 pi f / fs) fs / pi.
     """
-    at_input = 4.0 * BOLTZMANN * temp_kelvin * (c3 + cd2) / c3 ** 2 / osr
-    return at_input / integrator_power_gain()
+    low, high = band
+
+    def primitive(frequency):
+        return 2.0 * frequency - math.sin(2.0 * math.pi * frequency / clock) * clock / math.pi
+
+    return (primitive(high) - primitive(low)) / b1 ** 2
+
+
+def second_integrator_power(variance, clock=CLOCK_HZ):
+    """In-band input-referred power (V^2) of white noise of the given variance per sample at the
+    second integrator's input, spread over 0 to fs/2."""
+    return variance * 2.0 / clock * shaped_band_integral(clock=clock)
+
+
+def second_integrator_ktc(temp_kelvin, c3=C3_F, cd2=CD2_F):
+    """Variance per sample of kT/C of C3 and Cd2, for both branches, at the second integrator's input.
+
+    Cd2's charge noise appears at that input scaled by C3, so both capacitors add up as
+    4kT (C3 + Cd2) / C3^2.
+    """
+    return 4.0 * BOLTZMANN * temp_kelvin * (c3 + cd2) / c3 ** 2
 
 
 def estimate(frequency, output, input_referred, temp_celsius):
-    """Input-referred rms noise in uV: total, ZCD part and kT/C part."""
+    """Input-referred rms noise in uV: total and its parts.
+
+    The second ZCD is the same circuit as the first, so its threshold noise per pair of
+    decisions is the first one's. A threshold error on the second island moves the charge of C3
+    and Cd2, which is (C3 + Cd2) / C3 times that error at the second integrator's input.
+    """
     kelvin = temp_celsius + 273.15
     zcd = zcd_power(frequency, output, input_referred)
-    ktc = ktc_power(C1_F, kelvin) + second_integrator_power(kelvin)
-    return {"noise_uv": math.sqrt(zcd["power"] + ktc) * 1e6, "noise_zcd_uv": math.sqrt(zcd["power"]) * 1e6,
-            "noise_ktc_uv": math.sqrt(ktc) * 1e6, "zcd": zcd}
+    parts = {
+        "zcd1": zcd["power"],
+        "ktc1": ktc_power(C1_F, kelvin),
+        "ktc2": second_integrator_power(second_integrator_ktc(kelvin)),
+        "zcd2": second_integrator_power((zcd["sigma_differential"] * (C3_F + CD2_F) / C3_F) ** 2),
+    }
+    result = {"noise_uv": math.sqrt(sum(parts.values())) * 1e6}
+    result.update({f"noise_{name}_uv": math.sqrt(power) * 1e6 for name, power in parts.items()})
+    result["zcd"] = zcd
+    return result

@@ -40,10 +40,33 @@ def test_difference_removes_flicker():
     assert differential < single / 10
 
 
-def test_integrator_gain_matches_a_sum():
+def test_shaped_band_integral_matches_a_sum():
     frequency = np.linspace(*noise.BAND_HZ, 200001)
-    numeric = np.mean(noise.B1 ** 2 / (4 * np.sin(np.pi * frequency / noise.CLOCK_HZ) ** 2))
-    assert noise.integrator_power_gain() == pytest.approx(numeric, rel=1e-3)
+    numeric = np.trapezoid(4 * np.sin(np.pi * frequency / noise.CLOCK_HZ) ** 2 / noise.B1 ** 2, frequency)
+    assert noise.shaped_band_integral() == pytest.approx(numeric, rel=1e-4)
+    assert noise.shaped_band_integral() == pytest.approx(1.2849, rel=1e-3)
+
+
+def flat_estimate(temp_celsius):
+    # 1e-17 V^2/Hz from 1 Hz to 1 GHz behind a flat first-stage gain of 100
+    input_referred = np.full_like(FREQUENCY, math.sqrt(1e-17))
+    return noise.estimate(FREQUENCY, 100 * input_referred, input_referred, temp_celsius)
+
+
+def test_flat_spectrum_known_answer():
+    # by hand: kT/C of C1 at 358.15 K over OSR 64, C3 and Cd2 and the second ZCD weighted by
+    # |1 - z^-1|^2 / b1^2 over 0.5 to 100 Hz (1.2849 Hz), the ZCD's 2e-8 V^2 on a difference over 64
+    result = flat_estimate(85.0)
+    assert result["noise_ktc1_uv"] == pytest.approx(14.354, rel=2e-3)
+    assert result["noise_ktc2_uv"] == pytest.approx(2.152, rel=2e-3)
+    assert result["noise_zcd1_uv"] == pytest.approx(17.678, rel=5e-3)
+    assert result["noise_zcd2_uv"] == pytest.approx(3.507, rel=5e-3)
+    assert result["noise_uv"] == pytest.approx(23.140, rel=3e-3)
+
+
+def test_temperature_is_taken_in_celsius():
+    assert flat_estimate(27.0)["noise_ktc1_uv"] == pytest.approx(13.140, rel=2e-3)
+    assert flat_estimate(27.0)["noise_uv"] == pytest.approx(22.391, rel=3e-3)
 
 
 def spectra_file(path, rows):
