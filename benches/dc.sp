@@ -31,6 +31,7 @@ xdut vdd 0 clk rst_n inp inn vcm vrefp vrefn dout test_en test_sel addsepd
 cdout dout 0 10f
 
 .save v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2) i(vsup)
++ v(vcm) i(vvcm) v(vrefp) i(vrfp) v(vrefn) i(vrfn)
 .tran 0.5u {162*tclk+2u}
 
 .control
@@ -38,6 +39,6 @@ run
 rusage accept rejected trantime
 set wr_singlescale
 set wr_vecnames
-wrdata dc.txt v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2) i(vsup)
+wrdata dc.txt v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2) i(vsup) v(vcm) i(vvcm) v(vrefp) i(vrfp) v(vrefn) i(vrfn)
 .endc
 .end

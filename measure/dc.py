@@ -12,8 +12,10 @@ from measure.waves import mean_over, read_table, sample
 
 CYCLES = 160
 MEASURED = (33, 160)
+REFERENCE_PINS = {"vcm": "vvcm", "vrefp": "vrfp", "vrefn": "vrfn"}
 COLUMNS = ["v(dout)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.tr1)", "v(xdut.tr2)",
-           "v(xdut.vo1)", "v(xdut.vo2)", "i(vsup)"]
+           "v(xdut.vo1)", "v(xdut.vo2)", "i(vsup)"] + [
+           column for pin, source in REFERENCE_PINS.items() for column in (f"v({pin})", f"i({source})")]
 
 
 def bits(time, dout, vdd, first, last):
@@ -25,6 +27,11 @@ def bits(time, dout, vdd, first, last):
 def supply_power(time, current, vdd, first, last):
     """Mean power drawn from the supply over whole cycles; ngspice gives the source current negative."""
     return -vdd * mean_over(time, current, cycle_start(first), cycle_start(last + 1))
+
+
+def pin_power(time, voltage, current, first, last):
+    """Mean power delivered into an input pin by its bench source (negative where the pin returns it)."""
+    return -mean_over(time, voltage * current, cycle_start(first), cycle_start(last + 1))
 
 
 def latest_done(ends, windows):
@@ -45,6 +52,9 @@ def figures(table, vdd):
         "density": float(bits(time, table["v(dout)"], vdd, first, last).mean()),
         "power_uw": supply_power(time, table["i(vsup)"], vdd, first, last) * 1e6,
     }
+    for pin, source in REFERENCE_PINS.items():
+        power = pin_power(time, table[f"v({pin})"], table[f"i({source})"], first, last)
+        result[f"{pin}_power_uw"] = power * 1e6
     for stage in ("1", "2"):
         ends = transfer_ends(time, table[f"v(xdut.tr{stage})"], windows, vdd)
         held = held_after_transfer(time, table[f"v(xdut.vo{stage})"], windows, ends)

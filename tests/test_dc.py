@@ -51,6 +51,12 @@ def synthetic(pattern, done1, done2, stall=None):
         "v(xdut.vo1)": 0.9 + 0.3 * np.sin(2 * np.pi * time / (7 * PERIOD)),
         "v(xdut.vo2)": np.full_like(time, 1.1),
         "i(vsup)": np.full_like(time, -2e-6),
+        "v(vcm)": np.full_like(time, 0.9),
+        "i(vvcm)": np.full_like(time, -0.2e-6),
+        "v(vrefp)": np.full_like(time, 1.35),
+        "i(vrfp)": np.full_like(time, -0.1e-6),
+        "v(vrefn)": np.full_like(time, 0.45),
+        "i(vrfn)": np.full_like(time, 0.3e-6),
     }
 
 
@@ -71,6 +77,32 @@ def test_density_known_answer():
 def test_density_sees_a_different_count():
     table = synthetic(pattern_with_ones(48), 5e-6, 15e-6)
     assert dc.figures(table, VDD)["density"] == pytest.approx(0.375, abs=1e-9)
+
+
+def test_window_is_cycles_33_to_160():
+    # a one in cycle 32 lies before the window, ones in cycles 33 and 160 inside it
+    for inside, expected in (([33], 1), ([160], 1), ([32], 0), ([33, 160], 2)):
+        pattern = [0] * dc.CYCLES
+        for cycle in inside:
+            pattern[cycle - 1] = 1
+        table = synthetic(pattern, 5e-6, 15e-6)
+        assert dc.figures(table, VDD)["density"] == pytest.approx(expected / 128, abs=1e-9)
+
+
+def test_power_averages_a_stepping_current_over_the_window():
+    table = synthetic(pattern_with_ones(64), 5e-6, 15e-6)
+    time = table["time"]
+    # 2 uA before the window, 3 uA in its first half and 5 uA in its second: 4 uA on average
+    half = dc.cycle_start(97)
+    table["i(vsup)"] = np.where(time < dc.cycle_start(33), -2e-6, np.where(time < half, -3e-6, -5e-6))
+    assert dc.figures(table, VDD)["power_uw"] == pytest.approx(4e-6 * VDD * 1e6, rel=1e-4)
+
+
+def test_reference_pin_powers_and_their_signs():
+    result = dc.figures(synthetic(pattern_with_ones(64), 5e-6, 15e-6), VDD)
+    assert result["vcm_power_uw"] == pytest.approx(0.18, rel=1e-6)
+    assert result["vrefp_power_uw"] == pytest.approx(0.135, rel=1e-6)
+    assert result["vrefn_power_uw"] == pytest.approx(-0.135, rel=1e-6)
 
 
 def test_power_sign_and_scale():
