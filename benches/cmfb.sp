@@ -38,7 +38,7 @@ ikick1 0 xdut.xint1.xcm.vi pulse(0 0.28u {kick} 10n 10n 1u 1)
 ikick2 0 xdut.xint2.xcm.vi pulse(0 0.1u {kick} 10n 10n 1u 1)
 
 .save v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2)
-.tran 0.5u {54*tclk+2u}
+.tran 0.5u {36*tclk+2u}
 
 .control
 run

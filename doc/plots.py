@@ -56,12 +56,13 @@ def states_plot(table, vdd, path):
 
 def settle_plot(table, vdd, path):
     figure, axis = plt.subplots(figsize=(7, 2.8))
+    first = cmfb.REFERENCE_CYCLES[0]
     for stage in ("1", "2"):
-        positive, negative = branch_states(table, stage, vdd, cmfb.DISTURBED_CYCLE, cmfb.LAST_CYCLE)
+        positive, negative = branch_states(table, stage, vdd, first, cmfb.LAST_CYCLE)
         common = (positive + negative) / 2
-        axis.plot(np.arange(cmfb.DISTURBED_CYCLE, cmfb.DISTURBED_CYCLE + common.size), common * 1e3,
-                  ".-", ms=3, lw=0.8, label=f"integrator {stage}")
-    axis.set_xlabel("cycle (kicked in cycle 12)")
+        axis.plot(np.arange(first, first + common.size), common * 1e3, ".-", ms=3, lw=0.8,
+                  label=f"integrator {stage}")
+    axis.set_xlabel(f"cycle (kicked in cycle {cmfb.DISTURBED_CYCLE})")
     axis.set_ylabel("output common mode (mV)")
     axis.legend(fontsize=7)
     figure.tight_layout()
