@@ -3,8 +3,10 @@
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/addsepd.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT := build/layout/integrator1.gds
 
-.PHONY: all dc check unit sizing clean
+.PHONY: all dc check unit sizing layout layout-image clean
 
 all: check
 
@@ -18,12 +20,21 @@ dc: $(VENV)/done
 	signoff sim $(CONFIG) dc --corner tt
 
 # the project's test command, also run by CI; the pending list is printed whatever the verdict
-check: unit
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+check: unit layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 unit: $(VENV)/done
 	python3 -m pytest -q tests
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/integrator1.py $(VENV)/done
+	python3 layout/integrator1.py -o $@
+
+# the picture in the README, a generated file
+layout-image: $(LAYOUT)
+	python3 doc/layout_image.py $(LAYOUT) doc/img/integrator1_layout.png
 
 sizing: $(VENV)/done
 	python3 sizing/gmid.py

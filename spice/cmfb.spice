@@ -23,12 +23,4 @@ xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 * threshold and the loop's kT/C and OTA noise stay common mode.
 xh out hold vt vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel keeps the held threshold from leaking
 xch vt vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF hold, kT/C lands on the common mode only
-
-* estimated wire loads
-cw_sa sa vss 4f
-cw_vi vi vss 4f
-cw_out out vss 6f
-cw_vt vt vss 5f
-cw_tail tail vss 2f
-cw_d1 d1 vss 2f
 .ends cmfb

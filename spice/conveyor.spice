@@ -23,11 +23,4 @@ xsrc2 c2 vbn vss vss sky130_fd_pr__nfet_01v8 w={units/5} l=2 ad={0.058*units} as
 xsrc3 c2 vbn vss vss sky130_fd_pr__nfet_01v8 w={units/5} l=2 ad={0.058*units} as={0.058*units} pd={0.4*units+0.58} ps={0.4*units+0.58} $ source slice, W=1 L=2 per 100 nA unit
 xsrc4 c2 vbn vss vss sky130_fd_pr__nfet_01v8 w={units/5} l=2 ad={0.058*units} as={0.058*units} pd={0.4*units+0.58} ps={0.4*units+0.58} $ source slice, W=1 L=2 per 100 nA unit
 xsrc5 c2 vbn vss vss sky130_fd_pr__nfet_01v8 w={units/5} l=2 ad={0.058*units} as={0.058*units} pd={0.4*units+0.58} ps={0.4*units+0.58} $ source slice, W=1 L=2 per 100 nA unit
-
-* estimated wire loads
-cw_vx vx vss 3f $ estimated wire load
-cw_vo vo vss 5f $ estimated wire load
-cw_zout zout vss 3f $ estimated wire load
-cw_c1 c1 vss 2f $ estimated wire load
-cw_c2 c2 vss 2f $ estimated wire load
 .ends conveyor

@@ -57,14 +57,4 @@ xcm vdd vss vcm vo1 vt1 tr1 tr1_b s1 hold rst vbn cmfb
 * resting common mode as the phases alternate
 xrx vx1 rst vtop vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ reset only, 48 kOhm
 xro vo1 rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ reset only
-
-* estimated wire loads, MIM bottom plates at 2 % and top plates at 1 %
-cw_c1b c1b vss 30f
-cw_c1t c1t vss 15f
-cw_c2pb c2pb vss 120f
-cw_c2pt c2pt vss 60f
-cw_c2nb c2nb vss 120f
-cw_c2nt c2nt vss 60f
-cw_vx1 vx1 vss 8f
-cw_vo1 vo1 vss 20f
 .ends integrator1

@@ -74,4 +74,10 @@ cw_c4nb c4nb vss 60f
 cw_c4nt c4nt vss 30f
 cw_vx2 vx2 vss 8f
 cw_vo2 vo2 vss 20f
+
+* conveyor, ZCD and CMFB loads on shared nets; their inner nets carry junction capacitance only
+cw_vx2c vx2 vss 3f
+cw_vo2c vo2 vss 5f
+cw_zcd2 zcd2 vss 6f $ conveyor output 3f and ZCD output 3f
+cw_vt2 vt2 vss 5f
 .ends integrator2

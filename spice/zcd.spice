@@ -21,12 +21,4 @@ xm7 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 * second stage
 xm5 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ 150 nA at the mirror's |Vgs|, trips at the n1 balance with a small gate
 xm6 out vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 units, 150 nA sink
-
-* estimated wire loads
-cw_n1 n1 vss 2f $ estimated wire load
-cw_n2 n2 vss 2f $ estimated wire load
-cw_d1 d1 vss 1f $ estimated wire load
-cw_d2 d2 vss 1f $ estimated wire load
-cw_tail tail vss 2f $ estimated wire load
-cw_out out vss 3f $ estimated wire load
 .ends zcd

@@ -150,10 +150,50 @@ project's sign-off command. `signoff` is required; a run is only signed off when
 reads SIGNOFF PASS.
 
     make dc       # the whole modulator at typical: prints density, power and the cost figures
-    make check    # unit tests, then signoff run on signoff/addsepd.toml, then the pending list
+    make layout   # draws the first integrator into build/layout/integrator1.gds
+    make check    # unit tests, the layout, then signoff run on each configuration, then the pending list
 
 Both set up a Python environment in `build/venv` first. `make check` is what CI runs
 (`.ci/run`).
+
+## Layout of the first integrator
+
+The first integrator is drawn by `layout/integrator1.py`, a gdstk script that places every shape
+by hand from the tables at its top (device sizes, the row order, the capacitor array and the
+metal-2 tracks), so a change of a width or of the array is a one-line edit. `make layout` writes
+`build/layout/integrator1.gds` (top cell integrator1), and `signoff/integrator1.toml` judges it with
+KLayout's and Magic's full DRC, netgen LVS and a capacitance-only extraction. Every bench that
+includes integrator1 then simulates the extracted netlist, because `signoff/addsepd.toml` gives the
+cell its layout.
+
+![Layout of integrator1](doc/img/integrator1_layout.png)
+
+The 0.75 pF units of C1, C2p and C2n sit in an array of 11 columns and 4 rows (top of the picture).
+Each inner column holds two units of one capacitor, in the order C2n C2p C2n C2p C1 C2p C2n C2p C2n,
+so C1 is at the centre and both C2 halves share its centroid. A ring of dummy units with both
+plates on vss surrounds them. Each column takes its bottom plate (metal 3) down the channel on its
+left and its top plate (capm, via3 to metal 4) down the channel on its right, to metal-2 buses
+above the transistors. The top plates are the island side (c1t, c2pt, c2nt), as in the schematic.
+The CMFB's three capacitors stand to the right of the array.
+
+The 47 transistors and the taps stand in one row under the array, gates down to the clock and
+bias tracks and diffusions up to the signal tracks, with metal-3 risers for nets that need both
+(vx1, vt1 and the mirror gates). The ZCD's input pair and its cascodes are split into halves placed
+ABBA, so they are common-centroid, and the ten ramp-sink slices alternate cascode and source. Every
+nwell holds an ntap to vdd and ptaps to vss sit between the groups, so the block ties its own wells
+and substrate. Every port is labelled on its metal-2 track with the schematic's name.
+
+| Figure | Value | Run |
+| --- | --- | --- |
+| Size | 297.7 um x 110.7 um (32,956 um2) | `signoff run signoff/integrator1.toml --only drc,lvs,pex` |
+| DRC, KLayout sky130A_mr.drc and Magic drc(full) | no violation | same run |
+| LVS, netgen | unique match (shorted dummy units dropped) | same run |
+| Wiring capacitance | 1,256 fF | same run |
+
+Magic counts metal 4 over metal 3 across every MIM unit as wiring (84 aF/um2), which adds
+67.4 fF to C1, 269 fF to C2p and 267 fF to C2n, about 4.5 % of each. It is the same for every
+unit, so the ratio C1/C2 holds within 0.05 %. The picture is a generated file, drawn by
+`doc/layout_image.py` from the GDS (`make layout-image`).
 
 ## Simulation cost
 
@@ -188,5 +228,6 @@ a simulation of the clocked circuit.
 | benches | the signoff benches; benches/blocks holds block benches used while sizing |
 | measure | Python that turns bench output into figures, with tests in tests/ |
 | sizing | gm/ID tables and sizing scripts |
+| layout | the gdstk script of the first integrator |
 | signoff | configuration, the locked limits and the pending list |
 | doc | design review table, design notes, datasheet |
