@@ -4,7 +4,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/addsepd.toml
 
-.PHONY: all dc check unit sizing clean
+.PHONY: all dc check unit sizing accuracy clean
 
 all: check
 
@@ -29,6 +29,13 @@ sizing: $(VENV)/done
 	python3 sizing/gmid.py
 	python3 sizing/conveyor.py
 	python3 sizing/switches.py
+
+# transfer ends at the project's tolerances against a tight reference; outside CI, about an hour
+ACCURACY_CORNER ?= ss
+accuracy: $(VENV)/done
+	python3 benches/accuracy/deck.py
+	signoff sim benches/accuracy/accuracy.toml accuracy accuracy_ref -j 2 --corner $(ACCURACY_CORNER) --out build/accuracy
+	python3 -m measure.accuracy build/accuracy/spec/accuracy/$(ACCURACY_CORNER) build/accuracy/spec/accuracy_ref/$(ACCURACY_CORNER)
 
 clean:
 	rm -rf build

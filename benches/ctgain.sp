@@ -61,7 +61,7 @@ vzcd2 zcd2 0 0
 
 xbias vdd 0 vbn vbnc vbp tr1_b timeout bias
 xphase vdd 0 clk rst_n zcd1 zcd2 timeout y1 y1_b
-+ ph1 ph1_b ph2 ph2_b rst qclk tmr_rst dout
++ ph1 ph1_b ph2 ph2_b rst tmr_rst dout
 + tr1 tr1_b s1 inp_on inp_on_b inn_on inn_on_b refp1_b refn1 pre1_b ramp1 hold1
 + tr2 tr2_b c3s c3s_b s2 refp2_b refn2 pre2_b ramp2 hold2 phasegen
 xint1 vdd 0 vcm vtop inp inn vrefp vrefn vo1 zcd1 vbn vbnc

@@ -12,7 +12,7 @@
 xbias vdd vss vbn vbnc vbp tr1_b timeout bias
 
 xphase vdd vss clk rst_n zcd1 zcd2 timeout y1 y1_b
-+ ph1 ph1_b ph2 ph2_b rst qclk tmr_rst dout
++ ph1 ph1_b ph2 ph2_b rst tmr_rst dout
 + tr1 tr1_b s1 inp_on inp_on_b inn_on inn_on_b refp1_b refn1 pre1_b ramp1 hold1
 + tr2 tr2_b c3s c3s_b s2 refp2_b refn2 pre2_b ramp2 hold2 phasegen
 
@@ -24,7 +24,7 @@ xint1 vdd vss vcm vtop vinp vinn vrefp vrefn vo1 zcd1 vbn vbnc
 xint2 vdd vss vcm vtop vo1 vrefp vrefn vo2 zcd2 vbn vbnc
 + ph1 ph1_b ph2 ph2_b rst tr2 tr2_b c3s c3s_b s2 refp2_b refn2 pre2_b ramp2 hold2 integrator2
 
-xquant vdd vss vo2 ph1 ph1_b qclk y1 y1_b quantizer
+xquant vdd vss vo2 ph1 ph1_b ph2 ph2_b ph2_b y1 y1_b quantizer
 
 * island level
 * The top plates sample vtop, nine elevenths of the way from vrefn to vcm (0.82 V), so the

@@ -1,6 +1,6 @@
 * phasegen: non-overlapping phases, DAC history and the two integrator sequencers
 .subckt phasegen vdd vss clk rst_n zcd1 zcd2 timeout y1 y1_b
-+ ph1 ph1_b ph2 ph2_b rst qclk tmr_rst dout
++ ph1 ph1_b ph2 ph2_b rst tmr_rst dout
 + tr1 tr1_b s1 inp_on inp_on_b inn_on inn_on_b refp1_b refn1 pre1_b ramp1 hold1
 + tr2 tr2_b c3s c3s_b s2 refp2_b refn2 pre2_b ramp2 hold2
 
@@ -20,18 +20,15 @@ xph2b ph2 vss vss vdd vdd ph2_b sky130_fd_sc_hd__inv_1
 xr_ph1 ph1_b ph1_rc vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, with 0.46 pF gives the 30 ns gap
 xc_ph1 ph1_rc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF, bottom plate on vss
 xph1d ph1_rc vss vss vdd vdd ph1_dly sky130_fd_sc_hd__inv_1
+xph1z ph1_rc ph1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ph1_dly follows ph1 up at once, only its fall is delayed
 xr_ph2 ph2_b ph2_rc vss sky130_fd_pr__res_high_po w=0.35 l=100 $ same as ph1
 xc_ph2 ph2_rc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ same as ph1
 xph2d ph2_rc vss vss vdd vdd ph2_dly sky130_fd_sc_hd__inv_1
+xph2z ph2_rc ph2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as ph1
 
 * phase and timer reset
 xtmr ph1 ph2 vss vss vdd vdd tmr_rst sky130_fd_sc_hd__nor2_1
 xph tmr_rst vss vss vdd vdd ph sky130_fd_sc_hd__inv_1
-
-* quantizer clock, delayed inside the gap
-xr_q clk_b qclk_rc vss sky130_fd_pr__res_high_po w=0.35 l=26 $ 26 kOhm, about 5 ns with 0.2 pF
-xc_q qclk_rc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
-xqclk qclk_rc vss vss vdd vdd qclk sky130_fd_sc_hd__inv_1
 
 * reset and DAC history
 xrst rst_n vss vss vdd vdd rst sky130_fd_sc_hd__inv_1
@@ -45,9 +42,11 @@ xdout y2 vss vss vdd vdd dout sky130_fd_sc_hd__buf_1 $ keeps the pin load off th
 * high from the last phase can't end the next one.
 
 * first sequencer
-xst1r ph st1_rc vss sky130_fd_pr__res_high_po w=0.35 l=190 $ 180 kOhm, with 2 pF gives the 250 ns preset
-xst1c st1_rc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, bottom plate on vss
-xst1z st1_rc tmr_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the delay inside the 30 ns gap
+* The delays use a small MIM and a long resistor, so the reset empties them within about 2 ns
+* of the phase edge and their inverters switch with the rest of the edge's logic.
+xst1r ph st1_rc vss sky130_fd_pr__res_high_po w=0.35 l=760 $ 720 kOhm, with 0.5 pF gives the 250 ns preset
+xst1c st1_rc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, bottom plate on vss
+xst1z st1_rc tmr_rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the delay at the phase edge
 xst1b st1_rc vss vss vdd vdd st1d_b sky130_fd_sc_hd__inv_1
 xst1 st1d_b vss vss vdd vdd st1d sky130_fd_sc_hd__inv_1
 xz1b zcd1 vss vss vdd vdd zcd1_b sky130_fd_sc_hd__inv_1
@@ -60,9 +59,9 @@ xpre1 tr1 st1d_b vss vss vdd vdd pre1_b sky130_fd_sc_hd__nand2_2 $ size 2 for th
 xramp1 tr1_b st1d_b vss vss vdd vdd ramp1 sky130_fd_sc_hd__nor2_1
 
 * done1 delay, long enough for vo1 and C3 to settle through their switches before C3 samples
-xd1r done1 done1_rc vss sky130_fd_pr__res_high_po w=0.35 l=190 $ same as the preset delay, 250 ns
-xd1c done1_rc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
-xd1z done1_rc tmr_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties it inside the gap
+xd1r done1 done1_rc vss sky130_fd_pr__res_high_po w=0.35 l=760 $ same as the preset delay, 250 ns
+xd1c done1_rc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
+xd1z done1_rc tmr_rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties it at the phase edge
 xd1db done1_rc vss vss vdd vdd done1d_b sky130_fd_sc_hd__inv_1
 xd1d done1d_b vss vss vdd vdd done1d sky130_fd_sc_hd__inv_1
 
@@ -72,13 +71,13 @@ xdd1c done1dd_rc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 xdd1b done1dd_rc vss vss vdd vdd done1dd_b sky130_fd_sc_hd__inv_1
 
 * first integrator switches
-xs1b ph done1d vss vss vdd vdd s1_b sky130_fd_sc_hd__nand2_1
-xs1 s1_b vss vss vdd vdd s1 sky130_fd_sc_hd__inv_1
+xs1 tmr_rst done1d_b vss vss vdd vdd s1 sky130_fd_sc_hd__nor2_1
 xhold1 ph2_b done1d_b vss vss vdd vdd hold1 sky130_fd_sc_hd__nor2_1
-xinpb ph2_dly done1d vss vss vdd vdd inp_on_b sky130_fd_sc_hd__nand2_1
-xinp inp_on_b vss vss vdd vdd inp_on sky130_fd_sc_hd__inv_1
-xinnb ph1_dly done1d vss vss vdd vdd inn_on_b sky130_fd_sc_hd__nand2_1
-xinn inn_on_b vss vss vdd vdd inn_on sky130_fd_sc_hd__inv_1
+* ph2_rc is low exactly while ph2_dly is high, so it gates the input switch one inverter sooner.
+xinp ph2_rc done1d_b vss vss vdd vdd inp_on sky130_fd_sc_hd__nor2_1
+xinpb inp_on vss vss vdd vdd inp_on_b sky130_fd_sc_hd__inv_1
+xinn ph1_rc done1d_b vss vss vdd vdd inn_on sky130_fd_sc_hd__nor2_1
+xinnb inn_on vss vss vdd vdd inn_on_b sky130_fd_sc_hd__inv_1
 
 * first DAC
 * The xnor equals y3&ph1 | !y3&ph2 whenever tr1 is high, and saves the y3 complement.
@@ -88,17 +87,16 @@ xrefn1 tr1_b dac1 vss vss vdd vdd refn1 sky130_fd_sc_hd__nor2_1
 
 * second sequencer, started once C3 has left vcm
 xst2 tmr_rst done1dd_b vss vss vdd vdd start2 sky130_fd_sc_hd__nor2_1
-xst2i start2 vss vss vdd vdd start2_b sky130_fd_sc_hd__inv_1
-xst2r start2 st2_rc vss sky130_fd_pr__res_high_po w=0.35 l=190 $ same preset delay as the first integrator
-xst2c st2_rc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
-xst2z st2_rc tmr_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the delay inside the gap
+xst2r start2 st2_rc vss sky130_fd_pr__res_high_po w=0.35 l=760 $ same preset delay as the first integrator
+xst2c st2_rc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
+xst2z st2_rc tmr_rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the delay at the phase edge
 xst2b st2_rc vss vss vdd vdd st2d_b sky130_fd_sc_hd__inv_1
 xst2d st2d_b vss vss vdd vdd st2d sky130_fd_sc_hd__inv_1
 xz2b zcd2 vss vss vdd vdd zcd2_b sky130_fd_sc_hd__inv_1
 xset2 zcd2_b st2d vss vss vdd vdd set2_b sky130_fd_sc_hd__nand2_1
 xhold2b done2 start2 vss vss vdd vdd keep2_b sky130_fd_sc_hd__nand2_1
 xdone2 set2_b keep2_b rst_n vss vss vdd vdd done2 sky130_fd_sc_hd__nand3_1
-xtr2 start2_b done2 vss vss vdd vdd tr2 sky130_fd_sc_hd__nor2_1
+xtr2 tmr_rst done1dd_b done2 vss vss vdd vdd tr2 sky130_fd_sc_hd__nor3_1 $ start2 and not done2, one gate deep
 xtr2b tr2 vss vss vdd vdd tr2_b sky130_fd_sc_hd__inv_1
 xpre2 tr2 st2d_b vss vss vdd vdd pre2_b sky130_fd_sc_hd__nand2_2 $ size 2 for the 2.5 um preset pfet
 xramp2 tr2_b st2d_b vss vss vdd vdd ramp2 sky130_fd_sc_hd__nor2_1
@@ -129,14 +127,12 @@ cw_ph2_rc ph2_rc vss 2f
 cw_ph1_dly ph1_dly vss 3f
 cw_ph2_dly ph2_dly vss 3f
 cw_ph ph vss 4f
-cw_qclk_rc qclk_rc vss 2f
 cw_y2 y2 vss 3f
 cw_y3 y3 vss 2f
 cw_done1 done1 vss 3f
 cw_done1_rc done1_rc vss 2f
 cw_done1d_b done1d_b vss 2f
 cw_done1d done1d vss 3f
-cw_s1_b s1_b vss 3f
 cw_dac1 dac1 vss 2f
 cw_done2 done2 vss 3f
 cw_done2_rc done2_rc vss 2f

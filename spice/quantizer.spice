@@ -1,17 +1,28 @@
-* addsepd quantizer: held sample against vo2, StrongARM and SR latch
+* addsepd quantizer: held samples of both branches, StrongARM and SR latch
 
-.subckt quantizer vdd vss vo2 trk trk_b clk q q_b
+.subckt quantizer vdd vss vo2 trk trk_b trkn trkn_b clk q q_b
 
-* track and hold
+* Each branch is held on its own Cq, tracked while its C4 drives vo2 and held as that phase
+* ends, so both samples take the same switch charge and vo2 is never read while it floats.
+
+* p branch hold
 xtn vo2 trk x2p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest lvt switch, under 1 MOhm at ss settles Cq within the phase
 xtp vo2 trk_b x2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard Vt, because an lvt pfet leaks into Cq while vo2 is preset to vdd
 xcq x2p vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ about 0.2 pF, the top of the range, to dilute the kickback
 
+* n branch hold, a copy of the p branch
+xtnn vo2 trkn x2n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as xtn
+xtpn vo2 trkn_b x2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as xtp
+xcqn x2n vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ same as xcq
+
 * evaluate enable
-* The StrongARM evaluates once per clk rise, while Cq holds, and precharges as soon as trk
-* rises, so its precharge kick lands while the switch is on and not on the held sample.
+* The StrongARM evaluates once per clk rise, while both samples hold, and precharges as soon as
+* trk rises. Its precharge kick then lands on x2p while that switch is on, and on x2n, which
+* tracks again through phase 2 before the next decision.
 * armed stays low after trk falls until clk falls, which blocks a second evaluation of a
 * fresh sample in the few ns between the two edges.
+* clk may be trkn_b itself: eval follows it through two gates, so the n switch is already off
+* when the input pair starts to draw charge.
 xa1 armed clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ rearms while clk is low
 xa2 armed trk na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ disarms when tracking starts
 xa3 na clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only while clk is high
@@ -23,12 +34,13 @@ xe5 eval evb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 p
 xe6 eval evb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ pull-down of the eval driver
 
 * StrongARM comparator
-* The dummy on Cq releases its channel and overlap charge as eval rises, which cancels most
-* of the charge xm1 pulls from Cq when n1 falls and its channel forms. vo2 is driven, so it gets none.
+* Each dummy releases its channel and overlap charge as eval rises, which cancels most
+* of the charge its input device pulls from the held sample when that device's channel forms.
 xdm eval x2p eval vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kickback dummy, half of xm1
+xdmn eval x2n eval vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kickback dummy, half of xm2
 xmt tail eval vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch, L = 0.3 cuts its leakage at ff, still a 2 ns decision at ss
 xm1 n1 x2p tail vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ input on Cq, twice the dummy so their overlap charges cancel
-xm2 n2 vo2 tail vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ input on vo2, matches xm1
+xm2 n2 x2n tail vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ input on the n sample, matches xm1
 xm3 o1 o2 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ latch NMOS, minimum
 xm4 o2 o1 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ latch NMOS, minimum
 xm5 o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ latch PMOS, minimum
@@ -60,6 +72,9 @@ xr4 q_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 p
 * estimated wire loads
 cw_vo2 vo2 vss 3f $ estimated wire load
 cw_x2p x2p vss 2f $ estimated wire load
+cw_x2n x2n vss 2f $ estimated wire load
+cw_trkn trkn vss 2f $ estimated wire load
+cw_trkn_b trkn_b vss 2f $ estimated wire load
 cw_clk clk vss 3f $ estimated wire load
 cw_armed armed vss 1f $ estimated wire load
 cw_evb evb vss 1f $ estimated wire load
