@@ -6,7 +6,7 @@ CONFIG := signoff/addsepd.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT := build/layout/integrator1.gds
 
-.PHONY: all dc check unit sizing layout layout-image clean
+.PHONY: all dc check unit sizing layout layout-image accuracy clean
 
 all: check
 
@@ -40,6 +40,13 @@ sizing: $(VENV)/done
 	python3 sizing/gmid.py
 	python3 sizing/conveyor.py
 	python3 sizing/switches.py
+
+# transfer ends at the project's tolerances against a tight reference; outside CI, about an hour
+ACCURACY_CORNER ?= ss
+accuracy: $(VENV)/done
+	python3 benches/accuracy/deck.py
+	signoff sim benches/accuracy/accuracy.toml accuracy accuracy_ref -j 2 --corner $(ACCURACY_CORNER) --out build/accuracy
+	python3 -m measure.accuracy build/accuracy/spec/accuracy/$(ACCURACY_CORNER) build/accuracy/spec/accuracy_ref/$(ACCURACY_CORNER)
 
 clean:
 	rm -rf build
