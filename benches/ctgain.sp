@@ -5,8 +5,8 @@
 
 .param tclk=78.125u
 .param trel={2*tclk-tclk/4}
-.param plus={2*tclk+26*tclk}
-.param minus={2*tclk+36*tclk}
+.param plus={2*tclk+10*tclk}
+.param minus={2*tclk+14*tclk}
 
 * supply and pins
 vsup vdd 0 {vdd}
@@ -15,9 +15,10 @@ rclk clk_s clk 100
 vrst rst_s 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
 rrst rst_s rst_n 100
 
-* Transfers up to cycle 27 have no input, 28 to 37 get +0.225 V on the p branch and -0.225 V on
-* the n branch, 38 to 47 the reverse. Each input moves in the middle of the phase that does not
-* sample it (C1 samples inp in phase 2 and inn in phase 1).
+* Transfers up to cycle 11 have no input, 12 to 15 get +0.225 V on the p branch and -0.225 V on
+* the n branch, 16 to 19 the reverse, so each window is one period of the bit pattern below.
+* Each input moves in the middle of the phase that does not sample it (C1 samples inp in phase 2
+* and inn in phase 1).
 vinp inp_s 0 pwl(0 0.9 {plus+tclk/4} 0.9 {plus+tclk/4+100n} 1.125 {minus+tclk/4} 1.125 {minus+tclk/4+100n} 0.675)
 rinp inp_s inp 10k
 vinn inn_s 0 pwl(0 0.9 {plus+3*tclk/4} 0.9 {plus+3*tclk/4+100n} 0.675 {minus+3*tclk/4} 0.675 {minus+3*tclk/4+100n} 1.125)
@@ -72,16 +73,16 @@ xc3a vcm vo1 sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21
 xc3b vcm vo1 sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21
 cdout dout 0 10f
 
-.save v(ph1) v(ph2) v(tr1) v(vo1) v(xint1.vx1) v(refp1_b) v(inp) v(inn) v(vcm)
+.save v(ph1) v(ph2) v(tr1) v(vo1) v(xint1.vx1) v(xint1.vt1) v(refp1_b) v(inp) v(inn) v(vcm)
 * At the project's reltol of 1e-4 each transfer's end scatters by about 0.7 mV, which is 1 % of
 * the 56 mV a step adds, so this bench resolves the trips more finely.
 .option reltol=1e-5
-.tran 0.5u {49*tclk+2u}
+.tran 0.5u {21*tclk+2u}
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ctgain.txt v(ph1) v(ph2) v(tr1) v(vo1) v(xint1.vx1) v(refp1_b) v(inp) v(inn) v(vcm)
+wrdata ctgain.txt v(ph1) v(ph2) v(tr1) v(vo1) v(xint1.vx1) v(xint1.vt1) v(refp1_b) v(inp) v(inn) v(vcm)
 .endc
 .end

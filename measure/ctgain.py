@@ -1,4 +1,4 @@
-"""Charge-transfer gain and state retention of the first integrator (benches/ctgain.sp)."""
+"""Charge-transfer gain, offset and state retention of the first integrator (benches/ctgain.sp)."""
 
 import os
 
@@ -10,14 +10,18 @@ from measure.waves import read_table, sample
 
 RATIO = 0.25
 DAC_STEP = 0.45
-FIRST_FITTED_CYCLE = 12
-LEAST_TRANSFERS = 5
+STEP = 0.225
+FIRST_FITTED_CYCLE = 4
+LEAST_TRANSFERS = 4
 STATE_AFTER_DONE = 1e-6
-COLUMNS = ["v(ph1)", "v(ph2)", "v(tr1)", "v(vo1)", "v(xint1.vx1)", "v(refp1_b)", "v(inp)", "v(inn)", "v(vcm)"]
+INPUT_BEFORE_PHASE = 20e-9
+THRESHOLD = "v(xint1.vt1)"
+COLUMNS = ["v(ph1)", "v(ph2)", "v(tr1)", "v(vo1)", "v(xint1.vx1)", THRESHOLD, "v(refp1_b)", "v(inp)", "v(inn)",
+           "v(vcm)"]
 
 
 def branch_transfers(table, phase, source, vdd):
-    """(cycle, sampled input, DAC level, state after) of each transfer of one branch."""
+    """(cycle, sampled input, DAC level, threshold, state after) of each transfer of one branch."""
     time = table["time"]
     windows = phase_windows(time, table[phase], vdd, time[0], time[-1])
     ends = transfer_ends(time, table["v(tr1)"], windows, vdd)
@@ -26,12 +30,14 @@ def branch_transfers(table, phase, source, vdd):
     state = (held_after_transfer(time, table["v(vo1)"], windows, ends, STATE_AFTER_DONE)
              - held_after_transfer(time, table["v(xint1.vx1)"], windows, ends, STATE_AFTER_DONE))
     rises = np.array([rise for rise, _ in windows])
+
     # C1 stops sampling at the gap before the phase, and uses the reference the transfer selects
-    sampled = sample(time, table[source] - table["v(vcm)"], rises - 20e-9)
+    sampled = sample(time, table[source] - table["v(vcm)"], rises - INPUT_BEFORE_PHASE)
     middle = rises + 0.5 * (ends - rises)
     level = np.where(sample(time, table["v(refp1_b)"], middle) < vdd / 2, DAC_STEP, -DAC_STEP)
+    threshold = sample(time, table[THRESHOLD], middle)
     cycles = np.array([cycle_of(rise) for rise in rises])
-    return cycles, sampled, level, state
+    return cycles, sampled, level, threshold, state
 
 
 def fit_zero_input(before, change, level):
@@ -43,15 +49,18 @@ def fit_zero_input(before, change, level):
     return dac_gain, drift, leak
 
 
-def branch_figures(cycles, sampled, level, state, step):
-    """Input gain for each step sign, DAC gain and leak of one branch.
+def branch_figures(cycles, sampled, level, threshold, state, reference, step):
+    """Input gain for each step sign, DAC gain, drift and leak of one branch.
 
     Each transfer moves the state x = vo1 - vx1 by a_u u - a_v v + b - leak x_before, with u the
-    sampled input and v the DAC level, both from vcm. a_v, b and the leak come from the transfers
-    without input; a_u is what a step adds on top of that fit.
+    sampled input and v the DAC level, both from vcm, plus C1/C2 times the threshold it ends on.
+    The common-mode loop moves that threshold by a few mV from cycle to cycle, the same for both
+    branches, so we take it out at C1/C2 before fitting. a_v, b and the leak come from the
+    transfers without input; a_u is what a step adds on top of that fit.
     """
     keep = cycles[1:] >= FIRST_FITTED_CYCLE
-    before, change = state[:-1][keep], np.diff(state)[keep]
+    before = state[:-1][keep]
+    change = np.diff(state)[keep] - RATIO * (threshold[1:][keep] - reference)
     applied, used = sampled[1:][keep], level[1:][keep]
 
     quiet = np.abs(applied) < 0.1 * step
@@ -64,28 +73,32 @@ def branch_figures(cycles, sampled, level, state, step):
         if chosen.sum() < LEAST_TRANSFERS:
             raise ValueError(f"only {chosen.sum()} transfers with a {label} step")
         gains[label] = float(np.mean(residual[chosen] / applied[chosen]))
-    return gains, float(dac_gain), float(leak)
+    return gains, float(dac_gain), float(drift), float(leak)
 
 
-def figures(branches, step=0.225):
-    """branches maps 'p' and 'n' to the (cycles, sampled, level, state) arrays of their transfers."""
-    result, errors, leaks = {}, [], []
-    for name, data in branches.items():
-        gains, dac_gain, leak = branch_figures(*data, step)
+def figures(branches, step=STEP):
+    """branches maps 'p' and 'n' to the (cycles, sampled, level, threshold, state) arrays of their transfers."""
+    if set(branches) != {"p", "n"}:
+        raise ValueError("need the transfers of both branches")
+    reference = np.mean(np.concatenate([data[3] for data in branches.values()]))
+
+    result, errors, leaks, drifts, input_gains = {}, [], [], {}, []
+    for name in ("p", "n"):
+        gains, dac_gain, drifts[name], leak = branch_figures(*branches[name], reference, step)
         for label, gain in gains.items():
             result[f"gain_{name}_{label}"] = gain
             errors.append(abs(gain / RATIO - 1) * 100)
+            input_gains.append(gain)
         result[f"dac_gain_{name}"] = dac_gain
         leaks.append(leak)
     result["gain_error_pct"] = max(errors)
     result["held_pct"] = 100 * (1 - max(leaks, key=abs))
+    # differential input that gives the same drift, in mV
+    result["offset_mv"] = float(1e3 * (drifts["p"] - drifts["n"]) / np.mean(input_gains))
     return result
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    table = read_table(os.path.join(folder, "ctgain.txt"), COLUMNS)
+def measure(table, vdd):
     branches = {
         "p": branch_transfers(table, "v(ph1)", "v(inp)", vdd),
         "n": branch_transfers(table, "v(ph2)", "v(inn)", vdd),
@@ -94,7 +107,14 @@ def main():
     island = table["v(xint1.vx1)"][table["time"] > FIRST_CYCLE_START]
     result["vx1_peak_v"] = float(island.max())
     result["vx1_min_v"] = float(island.min())
-    print_figures(result)
+    return result
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    table = read_table(os.path.join(folder, "ctgain.txt"), COLUMNS)
+    print_figures(measure(table, vdd))
 
 
 if __name__ == "__main__":
