@@ -6,12 +6,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from measure.noise import NoiseFileError, estimate, read_spectra  # noqa: E402
 
 DECK = """* conveyor ZCD noise at its threshold
 .include {header}
 .include {netlist}
+.include {conveyor}
 .options sparse
 
 vdd vdd 0 {{vdd}}
@@ -57,6 +59,7 @@ def main():
         stale.unlink(missing_ok=True)
     deck = work / "noise.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                conveyor=ROOT / "spice" / "conveyor.spice",
                                 spectra=spectra, operating=operating))
 
     log = work / "noise.log"

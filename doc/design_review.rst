@@ -99,3 +99,97 @@ covering part is not built yet, the entry says so and the item stands in ``signo
        delay included. With g = 0.6 the poles are complex with a radius of 0.63 for both
        r = 0.25 (first integrator) and r = 0.875 (second).
      - ``cmfb`` bench (row cm_settle).
+
+Review of the modulator on transistors
+--------------------------------------
+
+A second review read the landed netlists and the measurement code. Each entry gives the
+shortest run or test that shows the fault and what covers it now. Figures name their runs,
+all made with ``signoff sim`` on the design as committed, the first integrator as extracted
+unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A dc run takes about 3,300 accepted timepoints a cycle, 50 minutes at ss, and CI about
+       an hour, against a target of 1,600 timepoints a cycle.
+     - Blocks CI time
+     - Delays resized so their resets land on the phase edge, gating one gate shallower, the
+       quantizer's own delayed clock removed (3.5 % fewer timepoints). Regenerative delays
+       were tried and dropped. The count stays at 3,285 a cycle at tt.
+     - ``dc`` prints points_per_cycle and ms_per_point. Open in ``signoff/pending`` (``cost``),
+       attempts in doc/notes/run-cost.md. ``make accuracy`` compares the transfer ends with a
+       tight reference.
+   * - R13
+     - The single-branch fit of ctgain gave 1.21 % gain error at ss. The common-mode loop moves
+       the ZCD threshold by up to 4 mV from cycle to cycle, every transfer ends on that
+       threshold, and the fit read the resulting state change as gain.
+     - Blocks ct_gain_error
+     - The fit takes C1/C2 times the threshold's deviation off each state change. A fit of the
+       branch difference, which needs no threshold, gives 0.13 % on the same record.
+     - ``test_threshold_moves_are_not_gain``; ``ctgain`` at tt, ss and ff gives 0.447, 0.495
+       and 0.409 % on the extracted integrator (doc/notes/ct-gain-ss.md).
+   * - R14
+     - When the quantizer's clock rose nothing drove vo2, so the decision read the n branch
+       from a floating node that the switch charge moves by up to about 40 mV at ss, and the
+       input device on that side had no kickback dummy.
+     - Costs SNDR
+     - Each branch is tracked on its own 0.2 pF hold capacitor while its C4 drives vo2 and held
+       as its phase ends, both input devices have dummies, and the decision is made on the
+       fall of phase 2.
+     - Block bench ``benches/blocks/quantizer.sp``, which drives vo2 through the real C4
+       switches (doc/notes/quantizer-hold.md); the dc density rows.
+   * - R15
+     - cm_settle was judged against the mean of the record's own last cycles, so a loop that
+       runs away to a rail or never corrects passed.
+     - Hides a cm_settle failure
+     - The level is the common mode of cycles 8 to 11, before the kick, and the last four
+       cycles must lie in the band and be flat within 12.5 mV.
+     - ``test_runaway_to_a_rail_never_settles``, ``test_loop_that_never_corrects_never_settles``;
+       ``cmfb`` at tt gives 6 cycles.
+   * - R16
+     - The start-up bench loaded vbn with one unit, while the modulator adds 2 pF of decoupling
+       and about 40 mirror gates, and vbnc was not measured.
+     - Hides a bias_startup failure
+     - The bench powers the whole modulator and judges each bias line against a copy of the
+       bias block on a steady supply.
+     - ``startup`` prints settle_us and the time of each line.
+   * - R17
+     - The noise estimate referred the second integrator's kT/C by the band mean of the first
+       integrator's gain instead of the band integral of its squared magnitude (0.26 uV where
+       2.2 uV is right) and left out the second ZCD. No known-answer test covered it.
+     - Understates noise
+     - The referral uses the band integral (1.285 Hz over 0.5 to 100 Hz), and the second ZCD is
+       counted.
+     - ``test_flat_spectrum_known_answer``, ``test_temperature_is_taken_in_celsius``; ``noise``
+       at ss, 85 C gives 25.5 uV rms.
+   * - R18
+     - The instants at which ctgain reads the input, the DAC level and the state were not
+       tested. Reading the input at the end of its phase instead of before its start moves the
+       tt figure from 0.115 % to 18.3 %.
+     - Hides a ct_gain_error failure
+     - A synthetic record holds each quantity at its true value only around the instant it
+       must be read.
+     - ``test_synthetic_record_gives_its_gains_offset_and_leak``
+   * - R19
+     - No test pinned the dc bench's measured window or a stepping supply current, and the
+       power drawn from vcm and the references was not reported.
+     - Minor
+     - Tests for the window (cycles 33 to 160) and for a current that steps inside it. The dc
+       bench prints the power into vcm, vrefp and vrefn.
+     - ``test_window_is_cycles_33_to_160``,
+       ``test_power_averages_a_stepping_current_over_the_window``; ``dc`` at tt gives
+       0.146 uW from vcm, 0.019 uW from vrefp and -0.081 uW into vrefn.
+   * - R20
+     - After the first integrator was extracted, the cmfb bench's kick went into a node of its
+       own, because the CMFB's integrating node has another name in the extracted netlist.
+     - Hides a cm_settle failure
+     - The bench kicks the extracted net (xcm_vi). The measurement refuses a kick under 250 mV.
+     - ``test_too_small_a_kick_fails``; doc/notes/extracted-net-names.md.

@@ -185,10 +185,10 @@ and substrate. Every port is labelled on its metal-2 track with the schematic's 
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| Size | 297.7 um x 110.7 um (32,956 um2) | `signoff run signoff/integrator1.toml --only drc,lvs,pex` |
+| Size | 297.7 um x 111.9 um (33,314 um2) | `signoff run signoff/integrator1.toml --only drc,lvs,pex` |
 | DRC, KLayout sky130A_mr.drc and Magic drc(full) | no violation | same run |
 | LVS, netgen | unique match (shorted dummy units dropped) | same run |
-| Wiring capacitance | 1,256 fF | same run |
+| Wiring capacitance | 1,260 fF | same run |
 
 Magic counts metal 4 over metal 3 across every MIM unit as wiring (84 aF/um2), which adds
 67.4 fF to C1, 269 fF to C2p and 267 fF to C2n, about 4.5 % of each. It is the same for every
@@ -199,18 +199,27 @@ unit, so the ratio C1/C2 holds within 0.05 %. The picture is a generated file, d
 
 | Figure | tt | ss | Budget |
 | --- | --- | --- | --- |
-| MOSFETs in the modulator, standard cells included | 446 | 446 | under 450 |
-| Accepted timepoints a cycle | 3,245 | 3,231 | |
-| Milliseconds a timepoint | 5.72 | 5.77 | |
-| Wall time of one dc run (162 cycles, one core) | 50 min | 50 min | under 15 min at ss |
+| MOSFETs in the modulator, standard cells included | 451 | 451 | under 450 |
+| Accepted timepoints a cycle, dc run | 3,285 | | 1,600 |
+| Milliseconds a timepoint, dc run | 10.0 | | |
+| Wall time of one dc run (162 cycles, one core) | 84 min | over 90 min | under 15 min at ss |
+| Wall time of ctgain (21 cycles) | 11 min | 11 min | |
+| Wall time of cmfb (36 cycles) | 35 min | | |
+| Wall time of startup (120 us) | 2 min | | |
+| Wall time of noise | 2 s | 2 s | |
 
-The figures come from the dc runs at tt and ss above, made with nine ngspice runs sharing the
-eight cores of the machine. The run is over its time budget, so the item stands in
-`signoff/pending` (doc/notes/run-cost.md). Most timepoints go to the events of the phase generator
-and the done latches, not to the ramps.
+The dc, cmfb and startup figures come from runs made with about ten ngspice runs sharing the eight
+cores of the machine, so a timepoint cost 10 ms instead of the 4.7 ms of an idle machine; the dc
+run at ss reached signoff's 90-minute limit under that load. The ctgain runs had six runs beside
+them. The run is over its budget and the item stands in `signoff/pending`
+(doc/notes/run-cost.md). Most timepoints go to the events of the phase generator, the done
+latches and the ZCD outputs, not to the ramps. `make accuracy` compares the ends of every transfer
+of a 12-cycle run at the project's tolerances with a tight reference (reltol 1e-5, 5 ns maximum
+step); it runs outside CI and takes about an hour.
 
 Every bench runs with method=gear, reltol=1e-4 and trtol=1. Looser settings let latches of the
 standard cells flip inside a time step and misplace ZCD trips (doc/notes/simulator-tolerance.md).
+The ctgain bench runs at reltol 1e-5 because a transfer's end scatters by 0.7 mV at 1e-4.
 
 ## Noise
 

@@ -27,3 +27,41 @@ ngspice runs sharing eight cores. The MOSFET count is 446, under its budget of 4
 timepoint count per cycle would have to fall about threefold to meet the time budget, which the
 event count of a transistor-level phase generator does not allow without changing how the logic
 is simulated. The item stays open in signoff/pending.
+
+## Second round
+
+The phase generator was reworked to cut events at their source, without a change of function:
+
+- the four 250 ns delays take 0.5 pF and 720 kOhm instead of 2 pF and 180 kOhm, with a 2 um reset
+  nfet, so they empty within about 2 ns of the phase edge and their inverters switch together
+  with the rest of the edge's logic
+- the non-overlap delays rise at once (an nfet on ph1_rc and ph2_rc) and only their fall is
+  delayed
+- s1, the input switches and tr2 are one gate deep (nor2, nor2 and nor3 instead of a nand and an
+  inverter)
+- the quantizer's own RC-delayed clock is gone; it decides on the fall of ph2, holding each branch
+  on its own capacitor (doc/notes/quantizer-hold.md)
+
+| Change | Accepted (rejected) timepoints | Run |
+| --- | --- | --- |
+| before the rework | 37,137 (15,444) | 12-cycle copy of the dc deck (benches/accuracy/run.sp) at tt, schematic |
+| the rework above | 35,851 (14,574) | same deck at tt, schematic |
+| the rework, first integrator as extracted | 36,899 (15,112) | same deck at tt |
+| regenerative pfet on each of the five RC delays, so its inverter snaps | 14,052 against 13,857 | 5-cycle copy at tt, schematic |
+
+The rework saves 3.5 %, and the regenerative delays add 1.4 %, so they were not kept. The full
+dc run at tt after the rework gave 3,285 accepted timepoints a cycle at 10.0 ms each with ten
+ngspice runs sharing the eight cores, 84 minutes of wall time. The dc run at ss reached signoff's
+90-minute limit under the same load.
+
+To see which nodes set the step, each accepted step of cycles 3 and 4 of the 5-cycle run was
+assigned to the node that moved most in it. The RC delay nodes take about 420 steps a cycle
+(done1dd_rc and done2_rc, the two 5 ns break-before-make delays, about 180 of them), the ZCD
+outputs and first stages about 370, and the inverters behind the delays about 270. The rest is
+spread over the standard cells' internal nodes. Taking the two 5 ns delays out altogether (as a
+measurement only, because they keep C3 from touching vcm and the island at once) saves 8 %
+(12,724 timepoints on the 5-cycle run). Every distinct event of the sequence costs 20 to 50
+steps, and a half cycle has about 30 of them in time order, so halving the count means halving the
+events of the transistor-level sequencer. None of the changes tried comes near the 1,600
+timepoints a cycle, so the item stays open in signoff/pending with 3,285 at tt as its best full-run
+figure.
