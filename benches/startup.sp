@@ -31,16 +31,6 @@ xpn pn xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 vpp pp 0 0.9
 xpp pp xdut.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* The probes' drain currents also carry the displacement current of their gate overlap, a spike
-* of a few nA for some ps whenever a switch edge couples onto a line. The currents are judged
-* after a 100 ns low-pass, 1 V per uA.
-hpn fpn 0 vpn -1e6
-rfpn fpn lpn 100k
-cfpn lpn 0 1p
-hpp fpp 0 vpp 1e6
-rfpp fpp lpp 100k
-cfpp lpp 0 1p
-
 * expected values
 * A second bias block on a steady supply gives the lines' expected values at this corner and
 * seed. Its operating point is pulled into the running state, and the same unit mirrors read it.
@@ -64,8 +54,8 @@ let ipref = i(vrp)
 let nlast = length(inref) - 1
 let in_exp = inref[nlast]
 let ip_exp = ipref[nlast]
-let off_n = abs(1e-6 * v(lpn) - in_exp) gt 0.05 * in_exp
-let off_p = abs(1e-6 * v(lpp) - ip_exp) gt 0.05 * ip_exp
+let off_n = abs(-i(vpn) - in_exp) gt 0.05 * in_exp
+let off_p = abs(i(vpp) - ip_exp) gt 0.05 * ip_exp
 let off_c = abs(v(xdut.vbnc) - v(vbncr)) gt 0.01
 let outside = off_n + off_p + off_c
 let settle = vecmax(time * (outside gt 0)) * 1e6

@@ -117,14 +117,12 @@ LOWER_TRACKS = [
     ["refn", "xcc.xzcd.n1", "tr1_b", "xcm.vi"],
     ["inp_on_b", "vt1"],
     ["inn_on_b", "xcm.d1"],
-    ["refp_b"],
+    ["refp_b", "vbn"],
     ["ph1", "ph1_b"],
     ["ph2", "ph2_b"],
     ["s1"],
     ["tr1"],
     ["rst"],
-    [],
-    ["vbn"],
 ]
 
 # metal-3 risers joining a net's upper and lower tracks: net, device, offset from its gate
