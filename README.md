@@ -185,10 +185,10 @@ and substrate. Every port is labelled on its metal-2 track with the schematic's 
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| Size | 297.7 um x 111.9 um (33,314 um2) | `signoff run signoff/integrator1.toml --only drc,lvs,pex` |
+| Size | 297.7 um x 110.7 um (32,956 um2) | `signoff run signoff/integrator1.toml --only drc,lvs,pex` |
 | DRC, KLayout sky130A_mr.drc and Magic drc(full) | no violation | same run |
 | LVS, netgen | unique match (shorted dummy units dropped) | same run |
-| Wiring capacitance | 1,260 fF | same run |
+| Wiring capacitance | 1,256 fF | same run |
 
 Magic counts metal 4 over metal 3 across every MIM unit as wiring (84 aF/um2), which adds
 67.4 fF to C1, 269 fF to C2p and 267 fF to C2n, about 4.5 % of each. It is the same for every
