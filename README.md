@@ -69,7 +69,8 @@ Each cycle runs the loop
 
 for each branch, with u the branch input and v the DAC level (±0.45 V), both from vcm. The first
 integrator's feedback is delayed by one more cycle than in a plain second-order loop because the
-quantizer only decides once both branches of the second integrator are done.
+quantizer only decides once both branches of the second integrator are done. It holds each
+branch's vo2 on its own capacitor as that branch's phase ends and decides on the fall of phase 2.
 
 A transfer presets its conveyor output to vdd for a fixed 250 ns, which lifts the island above
 the threshold, and then sinks a constant current (1.0 uA in the first integrator, 0.6 uA in the
@@ -119,14 +120,16 @@ The three plots are generated files, drawn by `doc/plots.py` from the dc and cmf
 | Charge conveyor | spice/conveyor.spice | ZCD, cascode ramp sink, preset switch | 21 (in each integrator) |
 | ZCD | spice/zcd.spice | two-stage comparator, cascoded NMOS input pair | 9 (in each conveyor) |
 | CMFB | spice/cmfb.spice | sense capacitor, OTA integrator, hold | 10 (in each integrator) |
-| Quantizer | spice/quantizer.spice | Cq, StrongARM latch, SR latch | 35 |
+| Quantizer | spice/quantizer.spice | a hold capacitor a branch, StrongARM latch, SR latch | 38 |
 | Bias | spice/bias.spice | constant-gm reference with res_high_po, start-up, cascode bias, stall timer | 36 |
-| Phase generator | spice/phasegen.spice | sky130_fd_sc_hd cells and RC delays: phases, sequencers, DAC history, output register | 259 |
+| Phase generator | spice/phasegen.spice | sky130_fd_sc_hd cells and RC delays: phases, sequencers, DAC history, output register | 257 |
 | Test input | spice/testmux.spice | normal path, zero and quarter-scale divider (held in normal mode) | 22 |
-| Top | spice/addsepd.spice | the modulator | 446 |
+| Top | spice/addsepd.spice | the modulator | 447 |
 
 The MOSFET counts include the standard cells' transistors and come from `measure/devices.py` on
-the netlist of the dc run. Sizes are derived by `sizing/gmid.py` (gm/ID tables from ngspice
+the schematic netlist of the startup run at tt (`--schematic`). The drawn first integrator splits
+its ZCD input pair and cascodes into halves, so its extracted netlist has 51 and the dc run
+counts 451. Sizes are derived by `sizing/gmid.py` (gm/ID tables from ngspice
 sweeps), `sizing/conveyor.py` (ZCD and ramp sink) and `sizing/switches.py` (every switch, from
 on-resistance at ss and off-leakage at ff). `make sizing` reruns them.
 
@@ -199,7 +202,7 @@ unit, so the ratio C1/C2 holds within 0.05 %. The picture is a generated file, d
 
 | Figure | tt | ss | Budget |
 | --- | --- | --- | --- |
-| MOSFETs in the modulator, standard cells included | 451 | 451 | under 450 |
+| MOSFETs in the modulator, standard cells included (schematic) | 447 | 447 | under 450 |
 | Accepted timepoints a cycle, dc run | 3,285 | | 1,600 |
 | Milliseconds a timepoint, dc run | 10.0 | | |
 | Wall time of one dc run (162 cycles, one core) | 84 min | over 90 min | under 15 min at ss |
