@@ -65,3 +65,14 @@ steps, and a half cycle has about 30 of them in time order, so halving the count
 events of the transistor-level sequencer. None of the changes tried comes near the 1,600
 timepoints a cycle, so the item stays open in signoff/pending with 3,285 at tt as its best full-run
 figure.
+
+## Accuracy at the project's tolerances
+
+`make accuracy` runs a 12-cycle copy of the dc deck at the project's tolerances and the same deck
+with reltol 1e-5, chgtol 1e-14 and a 5 ns maximum step, and compares vx - vt at the end of every
+transfer (20 an integrator) and the held states. At ss, on the design with the reworked phase
+generator and the extracted first integrator, the ends agreed within 0.26 mV (first integrator)
+and 0.12 mV (second), and the held states within 0.33 mV, against limits of 4 and 9 mV, the
+scatter of doc/notes/simulator-tolerance.md. The run gave 3,141 timepoints a cycle against
+21,018 for the reference, and took 32 minutes with eight other ngspice runs on the machine.
+bypass=1 was not tried in this round.
