@@ -111,6 +111,8 @@ UPPER_TRACKS = [
 ]
 
 # metal-2 tracks below the row (gates), top first
+# The vss piece under vbn shields it from s1, tr1 and rst. Without it s1 coupled 2.2 fF onto
+# vbn and kicked the bias line by 1.7 mV at every phase edge.
 LOWER_TRACKS = [
     ["inp_on", "vx1", "pre_b", "ramp", "hold"],
     ["inn_on", "xcc.xzcd.n2", "vbnc", "vcm"],
@@ -118,7 +120,7 @@ LOWER_TRACKS = [
     ["inp_on_b", "vt1"],
     ["inn_on_b", "xcm.d1"],
     ["refp_b", "vbn"],
-    ["ph1", "ph1_b"],
+    ["ph1", "ph1_b", "vss"],
     ["ph2", "ph2_b"],
     ["s1"],
     ["tr1"],
@@ -134,6 +136,8 @@ RISERS = [
     ("xcm.d1", "xcm.xm3", 0.0),
     ("xcm.vi", "xcm.xm2", 0.0),
     ("vcm", "xcm.xm1", 0.0),
+    ("vss", "xcc.xzcd.xm7", -1.0),
+    ("vss", "xcm.xm5", 1.0),
 ]
 
 PORTS = (

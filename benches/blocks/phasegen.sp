@@ -15,7 +15,7 @@ vclk clk 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tper/2 - tedge} {tper})
 vrst rst_n 0 pwl(0 0 70u 0 70.005u {vdd})
 
 xdut vdd 0 clk rst_n zcd1 zcd2 timeout y1 y1_b
-+ ph1 ph1_b ph2 ph2_b rst qclk tmr_rst dout
++ ph1 ph1_b ph2 ph2_b rst tmr_rst dout
 + tr1 tr1_b s1 inp_on inp_on_b inn_on inn_on_b refp1_b refn1 pre1_b ramp1 hold1
 + tr2 tr2_b c3s c3s_b s2 refp2_b refn2 pre2_b ramp2 hold2 phasegen
 
@@ -52,12 +52,13 @@ rtimer tcap 0 1g
 btimeout timeout 0 v = vdd*0.5*(1 + tanh((v(tcap) - 1.5)/0.01))
 
 * quantizer decisions
-* The pattern changes while qclk is low and is sampled while qclk is high, so y1 follows
-* qclk by a few ns. y1 of cycle k is bit k of 1 0 0 1 1 0.
+* The quantizer decides as ph2 falls. The pattern changes in phase 2 and is sampled while
+* ph2_b is high, so y1 follows the ph2 fall by a few ns, as the flop y2 samples it. y1 of
+* cycle k is bit k of 1 0 0 1 1 0.
 vpattern ypat 0 pwl(0 {vdd} {tstart + tper - 20u} {vdd} {tstart + tper - 19.99u} 0
 + {tstart + 3*tper - 20u} 0 {tstart + 3*tper - 19.99u} {vdd}
 + {tstart + 5*tper - 20u} {vdd} {tstart + 5*tper - 19.99u} 0)
-bsample 0 ysh i = hi(v(qclk))*(v(ypat) - v(ysh))/1k
+bsample 0 ysh i = hi(v(ph2_b))*(v(ypat) - v(ysh))/1k
 csample ysh 0 3p
 rsample ysh 0 1g
 by1 y1 0 v = vdd*0.5*(1 + tanh((v(ysh) - vdd/2)/0.01))
@@ -98,7 +99,7 @@ tran 1n $&tstop 0 5n
 let vh = vsupply/2
 let tend = tstop
 
-* gaps at both clock edges
+* gaps at both clock edges, and the quantizer's ph2 fall against the clock and the next ph1
 let gap = 1
 let qdel = 1
 let qmargin = 1
@@ -109,24 +110,23 @@ while n le 6
   meas tran tf1 when v(ph1)=$&vh fall=$&n
   meas tran tr2x when v(ph2)=$&vh rise=$&n
   meas tran tclk when v(clk)=$&vh rise=$&n
-  meas tran tq when v(qclk)=$&vh rise=$&n
   if tr1x - tf2 lt gap
     let gap = tr1x - tf2
   end
   if tr2x - tf1 lt gap
     let gap = tr2x - tf1
   end
-  if tq - tclk lt qdel
-    let qdel = tq - tclk
+  if tf2 - tclk lt qdel
+    let qdel = tf2 - tclk
   end
-  if tr1x - tq lt qmargin
-    let qmargin = tr1x - tq
+  if tr1x - tf2 lt qmargin
+    let qmargin = tr1x - tf2
   end
   let n = n + 1
 end
 let gap_ns = gap*1e9
-let qclk_ns = qdel*1e9
-let qclk_margin_ns = qmargin*1e9
+let decide_ns = qdel*1e9
+let decide_margin_ns = qmargin*1e9
 
 * break-before-make
 * A pair counts when its switches are on together for more than 10 ps.
@@ -199,8 +199,8 @@ meas tran isup avg i(vsup) from=0 to=$&tend
 let iphase_ua = -isup*1e6
 
 echo "gap_ns = $&gap_ns"
-echo "qclk_ns = $&qclk_ns"
-echo "qclk_margin_ns = $&qclk_margin_ns"
+echo "decide_ns = $&decide_ns"
+echo "decide_margin_ns = $&decide_margin_ns"
 echo "bbm_violations = $&bbm_violations"
 echo "glitches = $&glitches"
 echo "dac_errors = $&dac_errors"

@@ -1,4 +1,5 @@
 * zcd: conveyor preset, ramp and trip in the first integrator's loads
+.include ../../spice/conveyor.spice
 
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
