@@ -34,7 +34,9 @@ cdout dout 0 10f
 * Charge on each loop's integrating capacitor early in phase 1 of cycle 12. The hold passes it to
 * the threshold in phase 2, which throws the output common modes about 0.3 V off (the second one
 * also takes half of the first one's error through C3).
-ikick1 0 xdut.xint1.xcm.vi pulse(0 0.28u {kick} 10n 10n 1u 1)
+* integrator1 is simulated from its extraction, which names the CMFB's inner net xcm_vi. A
+* source on the schematic's name would hang on a node of its own and leave the first loop unkicked.
+ikick1 0 xdut.xint1.xcm_vi pulse(0 0.28u {kick} 10n 10n 1u 1)
 ikick2 0 xdut.xint2.xcm.vi pulse(0 0.1u {kick} 10n 10n 1u 1)
 
 .save v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2)
