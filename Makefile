@@ -6,7 +6,7 @@ CONFIG := signoff/addsepd.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT := build/layout/integrator1.gds
 
-.PHONY: all dc check unit sizing layout layout-image accuracy clean
+.PHONY: all dc check unit sizing layout layout-image accuracy crossings clean
 
 all: check
 
@@ -47,6 +47,11 @@ accuracy: $(VENV)/done
 	python3 benches/accuracy/deck.py
 	signoff sim benches/accuracy/accuracy.toml accuracy accuracy_ref -j 2 --corner $(ACCURACY_CORNER) --out build/accuracy
 	python3 -m measure.accuracy build/accuracy/spec/accuracy/$(ACCURACY_CORNER) build/accuracy/spec/accuracy_ref/$(ACCURACY_CORNER)
+
+# each block's shortest bench at the crossings of the ranges, outside CI; about 2.5 hours on two cores
+CROSSINGS := ss,ff_lowv_hot,ss_passives_low,ff_passives_high
+crossings: $(VENV)/done layout
+	signoff sim crossings/addsepd.toml startup bias zcd phasegen quantizer cmfb ctgain -j 2 --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build

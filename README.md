@@ -178,7 +178,9 @@ The CMFB's three capacitors stand to the right of the array.
 
 The 47 transistors and the taps stand in one row under the array, gates down to the clock and
 bias tracks and diffusions up to the signal tracks, with metal-3 risers for nets that need both
-(vx1, vt1 and the mirror gates). The ZCD's input pair and its cascodes are split into halves placed
+(vx1, vt1 and the mirror gates). A piece of vss runs under the vbn track in the gate channel, so
+the switch controls below it (s1, tr1 and rst) can't kick the bias line at the phase edges
+(doc/notes/vbn-kick.md). The ZCD's input pair and its cascodes are split into halves placed
 ABBA, so they are common-centroid, and the ten ramp-sink slices alternate cascode and source. Every
 nwell holds an ntap to vdd and ptaps to vss sit between the groups, so the block ties its own wells
 and substrate. Every port is labelled on its metal-2 track with the schematic's name.
@@ -188,7 +190,7 @@ and substrate. Every port is labelled on its metal-2 track with the schematic's 
 | Size | 297.7 um x 110.7 um (32,956 um2) | `signoff run signoff/integrator1.toml --only drc,lvs,pex` |
 | DRC, KLayout sky130A_mr.drc and Magic drc(full) | no violation | same run |
 | LVS, netgen | unique match (shorted dummy units dropped) | same run |
-| Wiring capacitance | 1,256 fF | same run |
+| Wiring capacitance | 1,265 fF | same run |
 
 Magic counts metal 4 over metal 3 across every MIM unit as wiring (84 aF/um2), which adds
 67.4 fF to C1, 269 fF to C2p and 267 fF to C2n, about 4.5 % of each. It is the same for every
