@@ -4,6 +4,9 @@
 .param tclk=78.125u
 .param trel={2*tclk-tclk/4}
 .param kick={2*tclk+11*tclk+tclk/8}
+* kick currents, each for 1 us, so 0.28u puts 0.28 pC on the first loop
+.param kick1=0.28u
+.param kick2=0.1u
 
 * supply and pins
 vsup vdd 0 {vdd}
@@ -36,8 +39,8 @@ cdout dout 0 10f
 * also takes half of the first one's error through C3).
 * integrator1 is simulated from its extraction, which names the CMFB's inner net xcm_vi. A
 * source on the schematic's name would hang on a node of its own and leave the first loop unkicked.
-ikick1 0 xdut.xint1.xcm_vi pulse(0 0.28u {kick} 10n 10n 1u 1)
-ikick2 0 xdut.xint2.xcm.vi pulse(0 0.1u {kick} 10n 10n 1u 1)
+ikick1 0 xdut.xint1.xcm_vi pulse(0 {kick1} {kick} 10n 10n 1u 1)
+ikick2 0 xdut.xint2.xcm.vi pulse(0 {kick2} {kick} 10n 10n 1u 1)
 
 .save v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2)
 .tran 0.5u {36*tclk+2u}
