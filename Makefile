@@ -48,7 +48,7 @@ accuracy: $(VENV)/done
 	signoff sim benches/accuracy/accuracy.toml accuracy accuracy_ref -j 2 --corner $(ACCURACY_CORNER) --out build/accuracy
 	python3 -m measure.accuracy build/accuracy/spec/accuracy/$(ACCURACY_CORNER) build/accuracy/spec/accuracy_ref/$(ACCURACY_CORNER)
 
-# each block's shortest bench at the crossings of the ranges, outside CI; about 2.5 hours on two cores
+# each block's shortest bench at the crossings of the ranges, outside CI; over an hour on two cores
 CROSSINGS := ss,ff_lowv_hot,ss_passives_low,ff_passives_high
 crossings: $(VENV)/done layout
 	signoff sim crossings/addsepd.toml startup bias zcd phasegen quantizer cmfb ctgain -j 2 --corner $(CROSSINGS) --samples 0 --out build/crossings

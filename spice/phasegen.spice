@@ -44,7 +44,10 @@ xdout y2 vss vss vdd vdd dout sky130_fd_sc_hd__buf_1 $ keeps the pin load off th
 * first sequencer
 * The delays use a small MIM and a long resistor, so the reset empties them within about 2 ns
 * of the phase edge and their inverters switch with the rest of the edge's logic.
-xst1r ph st1_rc vss sky130_fd_pr__res_high_po w=0.35 l=760 $ 720 kOhm, with 0.5 pF gives the 250 ns preset
+* The preset delay tracks the resistor and MIM corners while the island lift and the ZCD track
+* the transistors. We size it for about 320 ns at tt because 250 ns shrank to 167 ns with low
+* resistors and capacitors, which ended a slow lift at ss before its ZCD had flipped.
+xst1r ph st1_rc vss sky130_fd_pr__res_high_po w=0.35 l=980 $ about 930 kOhm, with 0.5 pF gives the 320 ns preset
 xst1c st1_rc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, bottom plate on vss
 xst1z st1_rc tmr_rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the delay at the phase edge
 xst1b st1_rc vss vss vdd vdd st1d_b sky130_fd_sc_hd__inv_1
@@ -59,7 +62,7 @@ xpre1 tr1 st1d_b vss vss vdd vdd pre1_b sky130_fd_sc_hd__nand2_2 $ size 2 for th
 xramp1 tr1_b st1d_b vss vss vdd vdd ramp1 sky130_fd_sc_hd__nor2_1
 
 * done1 delay, long enough for vo1 and C3 to settle through their switches before C3 samples
-xd1r done1 done1_rc vss sky130_fd_pr__res_high_po w=0.35 l=760 $ same as the preset delay, 250 ns
+xd1r done1 done1_rc vss sky130_fd_pr__res_high_po w=0.35 l=760 $ 720 kOhm, with 0.5 pF gives 250 ns
 xd1c done1_rc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 xd1z done1_rc tmr_rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties it at the phase edge
 xd1db done1_rc vss vss vdd vdd done1d_b sky130_fd_sc_hd__inv_1
@@ -87,7 +90,7 @@ xrefn1 tr1_b dac1 vss vss vdd vdd refn1 sky130_fd_sc_hd__nor2_1
 
 * second sequencer, started once C3 has left vcm
 xst2 tmr_rst done1dd_b vss vss vdd vdd start2 sky130_fd_sc_hd__nor2_1
-xst2r start2 st2_rc vss sky130_fd_pr__res_high_po w=0.35 l=760 $ same preset delay as the first integrator
+xst2r start2 st2_rc vss sky130_fd_pr__res_high_po w=0.35 l=980 $ same preset delay as the first integrator
 xst2c st2_rc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 xst2z st2_rc tmr_rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the delay at the phase edge
 xst2b st2_rc vss vss vdd vdd st2d_b sky130_fd_sc_hd__inv_1

@@ -59,6 +59,10 @@ at ss is open in `signoff/pending` (doc/notes/ct-gain-ss.md).
 Rows that need parts not built yet (the model, the test controller, the flow and the drawn
 first integrator) are listed in `signoff/pending` with their reasons.
 
+The crossings of the ranges (slow transistors with low passives, fast ones with high passives,
+fast and hot at low supply) are run outside CI by `make crossings`. Their results are in
+doc/notes/crossings.md.
+
 ## How it works
 
 Each cycle runs the loop
@@ -71,13 +75,13 @@ for each branch, with u the branch input and v the DAC level (±0.45 V), both fr
 integrator's feedback is delayed by one more cycle than in a plain second-order loop because the
 quantizer only decides once both branches of the second integrator are done.
 
-A transfer presets its conveyor output to vdd for a fixed 250 ns, which lifts the island above
-the threshold, and then sinks a constant current (1.0 uA in the first integrator, 0.6 uA in the
-second) until the ZCD sees the island cross its threshold. The first transfer of each phase starts
-at the phase edge, and the second starts when the first is done and C3 has taken its sample, so
-the sequence is self-timed from the two ZCDs. A ZCD that already reads below the threshold after
-the preset ends the transfer at once, a clean clip at vdd. A timer from the bias current ends a
-first transfer that stalls.
+A transfer presets its conveyor output to vdd for a fixed time (about 320 ns at tt, from an RC
+delay), which lifts the island above the threshold, and then sinks a constant current (1.0 uA in
+the first integrator, 0.6 uA in the second) until the ZCD sees the island cross its threshold.
+The first transfer of each phase starts at the phase edge, and the second starts when the first
+is done and C3 has taken its sample, so the sequence is self-timed from the two ZCDs. A ZCD that
+already reads below the threshold after the preset ends the transfer at once, a clean clip at
+vdd. A timer from the bias current ends a first transfer that stalls.
 
 Every capacitor joins an island only for its own transfer, and both plates of the integrating
 capacitors are switched, so the idle branch's charge floats untouched. The top plates of the

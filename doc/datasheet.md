@@ -57,7 +57,8 @@ The two branches are sampled half a cycle apart, so a common-mode input at frequ
 a differential one attenuated by 2 sin(pi f T/2), about 38 dB at 50 Hz (calculated). A bridge or
 electrode front end should keep its common mode steady at mains frequency.
 
-A transfer whose ZCD already reads below its threshold after the 250 ns preset ends at once with
-its output at vdd. A stalled first transfer is ended by a timer after 15 to 22 us. Recovery from
+A transfer whose ZCD already reads below its threshold after the preset (about 320 ns at tt)
+ends at once with its output at vdd. A stalled first transfer is ended by a timer after 14 to
+24 us (bias bench at the crossings, doc/notes/crossings.md). Recovery from
 overload has not been characterised yet. At ss a large common-mode upset of the second integrator
 left it in a clipping cycle (doc/notes/overload-lockup-ss.md), so apply rst_n after an overload.
