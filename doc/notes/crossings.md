@@ -1,9 +1,10 @@
 # Crossings of the specification's ranges
 
 The specification's corners pair slow transistors with high passives at low supply and cold (ss)
-and fast transistors with low passives at high supply and hot (ff). The crossings pair them the
-other way round, and they are run once outside CI. The ss corner itself is the slow-and-cold
-crossing. crossings/addsepd.toml adds the other three and takes in every bench of
+and fast transistors with low passives at high supply and hot (ff). The crossings take one range
+the other way: the supply (ff_lowv_hot) or the passives (ss_passives_low, ff_passives_high). They
+are run once outside CI, and the ss corner itself stands for the slow-and-cold crossing.
+crossings/addsepd.toml adds the other three and takes in every bench of
 benches/blocks/blocks.toml and signoff/addsepd.toml.
 
 | Corner | Transistors | Supply | Temperature | R and C |
@@ -23,9 +24,8 @@ below were made one bench and corner at a time, each as
 on the design of commit 80d5810 (the vbn shield of doc/notes/vbn-kick.md and the cmfb kick on the
 extracted net of doc/notes/cmfb-kick-extracted.md). The runs at ss_passives_low marked below were
 repeated after the preset was lengthened (doc/notes/preset-passives-low.md), which is the design
-as committed now. Two or three runs shared the
-machine's eight cores with other jobs (load average near 10). Wall times are for those
-conditions. No deck of this set prints rusage, so the timepoints a cycle below are ngspice's data
+as committed now. Two or three runs shared the machine's eight cores with other jobs (load
+average near 10), and the wall times are for those conditions. No deck of this set prints rusage, so the timepoints a cycle below are ngspice's data
 rows (every accepted timepoint is stored) divided by the cycles simulated.
 
 ## Rows of the specification
@@ -33,7 +33,7 @@ rows (every accepted timepoint is stored) divided by the cycles simulated.
 | Bench | Row | Limit | ss | ff_lowv_hot | ss_passives_low | ff_passives_high |
 | --- | --- | --- | --- | --- | --- | --- |
 | startup | bias_startup (settle_us) | at most 50 us | 15.8 | 12.6 | 13.4 | 14.8 |
-| ctgain | ct_gain_error (gain_error_pct) | at most 1 % | 0.497 | 0.445 | 0.619 | 0.360 |
+| ctgain | ct_gain_error (gain_error_pct) | at most 1 % | 0.497 | 0.445 | 0.620 (preset 320 ns) | 0.360 |
 | cmfb | cm_settle (settle_cycles) | at most 16 cycles | 6 | 6 | 6 (preset 320 ns) | 7 (kick of the crossing) |
 
 Every row holds at every crossing. cm_settle at ss_passives_low was missed (24 cycles, not
@@ -180,9 +180,10 @@ outputs of the dc runs stay above 0.66 V, and the 0.75 V cases decide correctly.
 
 ## Not run
 
-- With the 320 ns preset, only the ss_passives_low runs marked above, cmfb at ss (6 cycles,
-  1,029 s) and the runs listed at the end of doc/notes/preset-passives-low.md. The other
-  figures of this note come from the 250 ns preset, and `make crossings` repeats them all.
+- With the 320 ns preset, only the ss_passives_low runs marked above and the runs listed at the
+  end of doc/notes/preset-passives-low.md (cmfb and ctgain at ss, phasegen at ss and
+  ff_passives_high). The other figures of this note come from the 250 ns preset, and
+  `make crossings` repeats them all.
 - The tt corner and the specification's ff corner, which CI runs for startup, ctgain and cmfb,
   and the block benches at tt and ff.
 - The dc, noise, overload and cmupset benches at the crossings, and every mismatch sample.

@@ -36,6 +36,8 @@ to spare, so the longer preset costs only its own 70 ns. With it:
 | cmfb at ss_passives_low, 0.2 uA and 0.072 uA (0.28 V) | 6 (cm1 4, cm2 6) | 1,039 s |
 | cmfb at ss | 6 (cm1 4, cm2 6), as before | 1,029 s |
 
-The phasegen bench at ss_passives_low still passes its checks with the same figures, and ctgain
-there gives 0.620 % (0.619 % before). Fix: the longer preset is kept. The dc runs and the other
+The phasegen bench passes its checks at ss, ss_passives_low and ff_passives_high with the same
+gap and decision figures as before (its supply current at ff_passives_high goes from 0.773 to
+0.890 uA), and ctgain at ss_passives_low gives 0.620 % (0.619 % before). ctgain at ss gives 0.497 %, as
+before. Fix: the longer preset is kept. The dc runs and the other
 benches at tt and ff have not been repeated with it.
