@@ -38,6 +38,7 @@ to spare, so the longer preset costs only its own 70 ns. With it:
 
 The phasegen bench passes its checks at ss, ss_passives_low and ff_passives_high with the same
 gap and decision figures as before (its supply current at ff_passives_high goes from 0.773 to
-0.890 uA), and ctgain at ss_passives_low gives 0.620 % (0.619 % before). ctgain at ss gives 0.497 %, as
-before. Fix: the longer preset is kept. The dc runs and the other
-benches at tt and ff have not been repeated with it.
+0.890 uA). ctgain gives 0.620 % at ss_passives_low (0.619 % before) and 0.497 % at ss, as before.
+
+Fix: the longer preset is kept. The dc runs and the other benches at tt and ff have not been
+repeated with it.
