@@ -192,4 +192,4 @@ unless the entry says otherwise.
        own, because the CMFB's integrating node has another name in the extracted netlist.
      - Hides a cm_settle failure
      - The bench kicks the extracted net (xcm_vi). The measurement refuses a kick under 250 mV.
-     - ``test_too_small_a_kick_fails``; doc/notes/extracted-net-names.md.
+     - ``test_too_small_a_kick_fails``; doc/notes/cmfb-kick-extracted.md.

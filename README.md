@@ -59,6 +59,10 @@ at ss is open in `signoff/pending` (doc/notes/ct-gain-ss.md).
 Rows that need parts not built yet (the model, the test controller, the flow and the drawn
 first integrator) are listed in `signoff/pending` with their reasons.
 
+The crossings of the ranges (slow transistors with low passives, fast ones with high passives,
+fast and hot at low supply) are run outside CI by `make crossings`. Their results are in
+doc/notes/crossings.md.
+
 ## How it works
 
 Each cycle runs the loop
@@ -72,13 +76,13 @@ integrator's feedback is delayed by one more cycle than in a plain second-order 
 quantizer only decides once both branches of the second integrator are done. It holds each
 branch's vo2 on its own capacitor as that branch's phase ends and decides on the fall of phase 2.
 
-A transfer presets its conveyor output to vdd for a fixed 250 ns, which lifts the island above
-the threshold, and then sinks a constant current (1.0 uA in the first integrator, 0.6 uA in the
-second) until the ZCD sees the island cross its threshold. The first transfer of each phase starts
-at the phase edge, and the second starts when the first is done and C3 has taken its sample, so
-the sequence is self-timed from the two ZCDs. A ZCD that already reads below the threshold after
-the preset ends the transfer at once, a clean clip at vdd. A timer from the bias current ends a
-first transfer that stalls.
+A transfer presets its conveyor output to vdd for a fixed time (about 320 ns at tt, from an RC
+delay), which lifts the island above the threshold, and then sinks a constant current (1.0 uA in
+the first integrator, 0.6 uA in the second) until the ZCD sees the island cross its threshold.
+The first transfer of each phase starts at the phase edge, and the second starts when the first
+is done and C3 has taken its sample, so the sequence is self-timed from the two ZCDs. A ZCD that
+already reads below the threshold after the preset ends the transfer at once, a clean clip at
+vdd. A timer from the bias current ends a first transfer that stalls.
 
 Every capacitor joins an island only for its own transfer, and both plates of the integrating
 capacitors are switched, so the idle branch's charge floats untouched. The top plates of the
@@ -181,7 +185,9 @@ The CMFB's three capacitors stand to the right of the array.
 
 The 47 transistors and the taps stand in one row under the array, gates down to the clock and
 bias tracks and diffusions up to the signal tracks, with metal-3 risers for nets that need both
-(vx1, vt1 and the mirror gates). The ZCD's input pair and its cascodes are split into halves placed
+(vx1, vt1 and the mirror gates). A piece of vss runs under the vbn track in the gate channel, so
+the switch controls below it (s1, tr1 and rst) can't kick the bias line at the phase edges
+(doc/notes/vbn-kick.md). The ZCD's input pair and its cascodes are split into halves placed
 ABBA, so they are common-centroid, and the ten ramp-sink slices alternate cascode and source. Every
 nwell holds an ntap to vdd and ptaps to vss sit between the groups, so the block ties its own wells
 and substrate. Every port is labelled on its metal-2 track with the schematic's name.
@@ -191,7 +197,7 @@ and substrate. Every port is labelled on its metal-2 track with the schematic's 
 | Size | 297.7 um x 110.7 um (32,956 um2) | `signoff run signoff/integrator1.toml --only drc,lvs,pex` |
 | DRC, KLayout sky130A_mr.drc and Magic drc(full) | no violation | same run |
 | LVS, netgen | unique match (shorted dummy units dropped) | same run |
-| Wiring capacitance | 1,256 fF | same run |
+| Wiring capacitance | 1,265 fF | same run |
 
 Magic counts metal 4 over metal 3 across every MIM unit as wiring (84 aF/um2), which adds
 67.4 fF to C1, 269 fF to C2p and 267 fF to C2n, about 4.5 % of each. It is the same for every
