@@ -193,3 +193,33 @@ unless the entry says otherwise.
      - Hides a cm_settle failure
      - The bench kicks the extracted net (xcm_vi). The measurement refuses a kick under 250 mV.
      - ``test_too_small_a_kick_fails``; doc/notes/cmfb-kick-extracted.md.
+   * - R21
+     - In the drawn first integrator the vbn track ran 1.8 um above the s1 track (2.18 fF), so
+       every phase edge stepped vbn by 1.7 mV and the startup bench gave 88.1 us at every
+       corner.
+     - Blocks bias_startup
+     - A vss piece runs under vbn over its whole length, tied to the upper vss track by a riser
+       at each end, which leaves 0.06 fF from s1.
+     - ``startup`` at ss (15.8 us) and at the crossings (doc/notes/vbn-kick.md).
+   * - R22
+     - At ss transistors with low resistors and capacitors the RC preset shrank to 167 ns while
+       the island lift and the ZCD stayed slow, so a lifted threshold after a common-mode kick
+       ended transfers as clips and the first loop never settled (24 cycles).
+     - Blocks cm_settle at a crossing
+     - The preset resistors are lengthened for about 320 ns at tt (about 215 ns at that
+       crossing).
+     - ``cmfb`` at ss_passives_low gives 6 cycles (crossings/addsepd.toml,
+       doc/notes/preset-passives-low.md).
+   * - R23
+     - At ff_passives_high the cmfb bench's fixed kick moved the common mode by 229 mV, under the
+       0.25 V error the row starts from, so the bench gave no figure.
+     - Hides a cm_settle result
+     - The kick currents are bench parameters and that crossing sets them.
+     - ``cmfb`` at ff_passives_high gives 7 cycles.
+   * - R24
+     - At ss and ss_passives_low the quantizer decides 3 of its edge cases wrongly, with the
+       common mode at 0.5 to 0.6 V.
+     - Minor
+     - None. The held outputs stay above 0.66 V in every dc run, inside the range where every
+       case is decided correctly.
+     - Quantizer block bench (errors_edge), ``dc`` (vo2_min); doc/notes/crossings.md.
