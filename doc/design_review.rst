@@ -220,6 +220,6 @@ unless the entry says otherwise.
      - At ss and ss_passives_low the quantizer decides 3 of its edge cases wrongly, with the
        common mode at 0.5 to 0.6 V.
      - Minor
-     - None. The held outputs stay above 0.66 V in every dc run, inside the range where every
-       case is decided correctly.
+     - None. The second integrator's common-mode loop holds the mean of the two held outputs near
+       0.9 V, and neither output went below 0.638 V in the dc run at tt.
      - Quantizer block bench (errors_edge), ``dc`` (vo2_min); doc/notes/crossings.md.
