@@ -6,7 +6,7 @@ CONFIG := signoff/addsepd.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT := build/layout/integrator1.gds
 
-.PHONY: all dc check unit sizing layout layout-image accuracy clean
+.PHONY: all dc check unit sizing layout layout-image accuracy overload cmupset cmupset1 cmupset2 clean
 
 all: check
 
@@ -47,6 +47,19 @@ accuracy: $(VENV)/done
 	python3 benches/accuracy/deck.py
 	signoff sim benches/accuracy/accuracy.toml accuracy accuracy_ref -j 2 --corner $(ACCURACY_CORNER) --out build/accuracy
 	python3 -m measure.accuracy build/accuracy/spec/accuracy/$(ACCURACY_CORNER) build/accuracy/spec/accuracy_ref/$(ACCURACY_CORNER)
+
+# overload and common-mode recovery at ss, outside CI because the records are long
+# (about 90 and 20 minutes); make -j2 cmupset runs both upsets side by side
+RECOVERY := benches/overload.toml
+KICK1 := kick1=0.7u
+KICK2 := kick2=0.28u
+overload: $(VENV)/done layout
+	signoff sim $(RECOVERY) overload --corner ss --samples 0 --out build/overload
+
+cmupset: cmupset1 cmupset2
+
+cmupset1 cmupset2: cmupset%: $(VENV)/done layout
+	signoff sim $(RECOVERY) cmupset --corner ss --samples 0 --at $(KICK$*) --out build/cmupset$*
 
 clean:
 	rm -rf build

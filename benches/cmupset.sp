@@ -36,7 +36,9 @@ cdout dout 0 10f
 * Charge on one loop's integrating capacitor early in phase 1 of cycle 12, as in the cmfb bench
 * but sized for a common-mode upset of about 0.8 V. A positive kick lowers the threshold and
 * with it the output common mode.
-ikick1 0 xdut.xint1.xcm.vi pulse(0 {kick1} {kick} 10n 10n 1u 1)
+* The first integrator is simulated from its extracted netlist, which is flat, so its node is
+* xcm_vi and not xcm.vi. A kick into xcm.vi lands on a new, unconnected node and moves nothing.
+ikick1 0 xdut.xint1.xcm_vi pulse(0 {kick1} {kick} 10n 10n 1u 1)
 ikick2 0 xdut.xint2.xcm.vi pulse(0 {kick2} {kick} 10n 10n 1u 1)
 
 .save v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2)

@@ -33,7 +33,7 @@ xdut vdd 0 clk rst_n inp inn vcm vrefp vrefn dout test_en test_sel addsepd
 cdout dout 0 10f
 
 .save v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2)
-+ v(xdut.xint1.vt1) v(xdut.xint2.vt2) v(xdut.timeout)
++ v(xdut.xint1.vt1) v(xdut.xint2.vt2) v(xdut.timeout) v(xdut.vtop)
 .tran 0.5u {186*tclk+2u}
 
 .control
@@ -41,6 +41,6 @@ run
 rusage accept trantime
 set wr_singlescale
 set wr_vecnames
-wrdata overload.txt v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2) v(xdut.xint1.vt1) v(xdut.xint2.vt2) v(xdut.timeout)
+wrdata overload.txt v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2) v(xdut.xint1.vt1) v(xdut.xint2.vt2) v(xdut.timeout) v(xdut.vtop)
 .endc
 .end

@@ -59,3 +59,63 @@ def branch_states(table, stage, vdd, first, last):
 
 def cycle_of(instant):
     return int(np.floor((instant - FIRST_CYCLE_START) / PERIOD)) + 1
+
+
+# A held output this close to vdd is a clip at the top, and one below FLOOR sits on the ramp
+# sink, whose floor is near 0.24 V at ss. The normal held range is 0.52 to 1.27 V.
+RAIL_MARGIN = 0.1
+FLOOR = 0.35
+STALL_MARGIN = 10e-9
+
+
+def stalled_transfers(time, transfer, windows, vdd, timeout=None):
+    """True for each window whose transfer ran into its phase end or was ended by the stall timer."""
+    falls = crossings(time, transfer, vdd / 2, rising=False)
+    trips = crossings(time, timeout, vdd / 2, rising=True) if timeout is not None else np.array([])
+    flags = []
+    for rise, fall in windows:
+        done = falls[(falls > rise) & (falls < fall - STALL_MARGIN)]
+        if not done.size:
+            flags.append(True)
+            continue
+        flags.append(bool(np.any((trips > rise) & (trips <= done[0] + STALL_MARGIN))))
+    return np.array(flags, dtype=bool)
+
+
+def at_rail(states, vdd):
+    states = np.asarray(states, dtype=float)
+    return (states >= vdd - RAIL_MARGIN) | (states <= FLOOR)
+
+
+def integrator_cycles(table, stage, vdd, first, last):
+    """States (p, n columns) and stall flags of one integrator for each cycle from first to last.
+
+    The stall timer serves the first integrator alone, so the second one counts as stalled only
+    when its transfer runs into the phase end.
+    """
+    time = table["time"]
+    timeout = table["v(xdut.timeout)"] if stage == "1" else None
+    states, stalls = [], []
+    for phase in ("v(xdut.ph1)", "v(xdut.ph2)"):
+        windows = phase_windows(time, table[phase], vdd, cycle_start(first), cycle_start(last + 1))
+        if len(windows) != last - first + 1:
+            raise ValueError(f"found {len(windows)} {phase} pulses in cycles {first} to {last}")
+        transfer = table[f"v(xdut.tr{stage})"]
+        ends = transfer_ends(time, transfer, windows, vdd)
+        states.append(held_after_transfer(time, table[f"v(xdut.vo{stage})"], windows, ends))
+        stalls.append(stalled_transfers(time, transfer, windows, vdd, timeout))
+    return np.column_stack(states), np.column_stack(stalls)
+
+
+def clipping_cycles(table, vdd, first, last):
+    """Per cycle from first to last: True where either integrator stalled or held a state at a rail.
+
+    Also returns each integrator's (p, n) states, keyed "cm1" and "cm2" as in the cmfb measurement.
+    """
+    clipped = np.zeros(last - first + 1, dtype=bool)
+    states = {}
+    for stage in ("1", "2"):
+        held, stalled = integrator_cycles(table, stage, vdd, first, last)
+        clipped |= np.any(stalled | at_rail(held, vdd), axis=1)
+        states[f"cm{stage}"] = (held[:, 0], held[:, 1])
+    return clipped, states

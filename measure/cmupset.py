@@ -1,0 +1,96 @@
+"""Recovery of both common-mode loops from a large upset of one of them (benches/cmupset.sp)."""
+
+import os
+
+import numpy as np
+
+from measure.cmfb import reference_level, settle_cycles
+from measure.cycles import clipping_cycles, cycle_start, phase_windows
+from measure.report import print_figures, run
+from measure.waves import read_table, sample
+
+REFERENCE_CYCLES = (8, 11)
+DISTURBED_CYCLE = 12
+LAST_CYCLE = 42
+LEAST_UPSET = 0.7
+PERSIST = 8
+COLUMNS = ["v(dout)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.tr1)", "v(xdut.tr2)",
+           "v(xdut.vo1)", "v(xdut.vo2)", "v(xdut.xint1.vt1)", "v(xdut.xint2.vt2)", "v(xdut.timeout)"]
+
+
+def threshold_samples(table, stage, vdd, first, last):
+    """A loop's ZCD threshold at the end of every phase of cycles first to last."""
+    time = table["time"]
+    ends = []
+    for phase in ("v(xdut.ph1)", "v(xdut.ph2)"):
+        windows = phase_windows(time, table[phase], vdd, cycle_start(first), cycle_start(last + 1))
+        ends.extend(fall for _, fall in windows)
+    return sample(time, table[f"v(xdut.xint{stage}.vt{stage})"], sorted(ends))
+
+
+def upset(before, after):
+    """Largest move of a threshold from its level before the kick (the upset the output sees at once)."""
+    return float(np.max(np.abs(np.asarray(after) - np.mean(before))))
+
+
+def clipping_figures(clipped):
+    clipped = np.asarray(clipped, dtype=bool)
+    hits = np.nonzero(clipped)[0]
+    return {
+        "clip_cycles": int(clipped.sum()),
+        "last_clip_cycle": int(hits[-1]) + 1 if hits.size else 0,
+        "clip_cycles_tail": int(clipped[-PERSIST:].sum()),
+    }
+
+
+def settling_figures(before, after):
+    """Settling of each loop from the kick on, against its level before it (kicked cycle counts as 1)."""
+    result = {}
+    worst = 0
+    for name, (p, n) in after.items():
+        reference = reference_level((np.asarray(before[name][0]) + np.asarray(before[name][1])) / 2)
+        cycles, excursion = settle_cycles((np.asarray(p) + np.asarray(n)) / 2, reference)
+        result[f"{name}_step_mv"] = excursion * 1e3
+        result[f"{name}_cycles"] = cycles
+        worst = max(worst, cycles)
+    result["settle_cycles"] = worst
+    return result
+
+
+def verdict(result, available):
+    failures = []
+    if max(result["upset1_mv"], result["upset2_mv"]) < LEAST_UPSET * 1e3:
+        failures.append(f"the kick moved neither threshold by {LEAST_UPSET} V")
+    if result["settle_cycles"] > available:
+        failures.append("a common-mode loop did not settle inside the record")
+    if result["clip_cycles_tail"]:
+        failures.append(f"clipping persists into the last {PERSIST} cycles")
+    return failures
+
+
+def figures(table, vdd):
+    first, last = REFERENCE_CYCLES
+    _, before = clipping_cycles(table, vdd, first, last)
+    clipped, after = clipping_cycles(table, vdd, DISTURBED_CYCLE, LAST_CYCLE)
+    result = {}
+    for stage in ("1", "2"):
+        result[f"upset{stage}_mv"] = 1e3 * upset(threshold_samples(table, stage, vdd, first, last),
+                                                 threshold_samples(table, stage, vdd, DISTURBED_CYCLE, LAST_CYCLE))
+    result.update(settling_figures(before, after))
+    result.update(clipping_figures(clipped))
+    return result
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    table = read_table(os.path.join(folder, "cmupset.txt"), COLUMNS)
+    result = figures(table, vdd)
+    print_figures(result)
+    failures = verdict(result, LAST_CYCLE - DISTURBED_CYCLE + 1)
+    if failures:
+        raise ValueError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    run(main, "cmupset")
