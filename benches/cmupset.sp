@@ -42,7 +42,7 @@ ikick1 0 xdut.xint1.xcm_vi pulse(0 {kick1} {kick} 10n 10n 1u 1)
 ikick2 0 xdut.xint2.xcm.vi pulse(0 {kick2} {kick} 10n 10n 1u 1)
 
 .save v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2)
-+ v(xdut.xint1.vt1) v(xdut.xint2.vt2) v(xdut.timeout)
++ v(xdut.xint1.vt1) v(xdut.xint2.vt2) v(xdut.timeout) v(xdut.vtop)
 .tran 0.5u {44*tclk+2u}
 
 .control
@@ -50,6 +50,6 @@ run
 rusage accept trantime
 set wr_singlescale
 set wr_vecnames
-wrdata cmupset.txt v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2) v(xdut.xint1.vt1) v(xdut.xint2.vt2) v(xdut.timeout)
+wrdata cmupset.txt v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2) v(xdut.xint1.vt1) v(xdut.xint2.vt2) v(xdut.timeout) v(xdut.vtop)
 .endc
 .end

@@ -12,7 +12,7 @@ from measure.waves import read_table, sample
 REFERENCE_CYCLES = (8, 11)
 DISTURBED_CYCLE = 12
 LAST_CYCLE = 42
-LEAST_UPSET = 0.7
+LEAST_UPSET = 0.75
 PERSIST = 8
 COLUMNS = ["v(dout)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.tr1)", "v(xdut.tr2)",
            "v(xdut.vo1)", "v(xdut.vo2)", "v(xdut.xint1.vt1)", "v(xdut.xint2.vt2)", "v(xdut.timeout)"]
@@ -29,7 +29,7 @@ def threshold_samples(table, stage, vdd, first, last):
 
 
 def upset(before, after):
-    """Largest move of a threshold from its level before the kick (the upset the output sees at once)."""
+    """Largest move of a threshold from its level before the kick."""
     return float(np.max(np.abs(np.asarray(after) - np.mean(before))))
 
 
@@ -59,8 +59,8 @@ def settling_figures(before, after):
 
 def verdict(result, available):
     failures = []
-    if max(result["upset1_mv"], result["upset2_mv"]) < LEAST_UPSET * 1e3:
-        failures.append(f"the kick moved neither threshold by {LEAST_UPSET} V")
+    if max(result["cm1_step_mv"], result["cm2_step_mv"]) < LEAST_UPSET * 1e3:
+        failures.append(f"the kick moved neither output common mode by {LEAST_UPSET} V")
     if result["settle_cycles"] > available:
         failures.append("a common-mode loop did not settle inside the record")
     if result["clip_cycles_tail"]:

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from measure.cmfb import settle_cycles
+from measure.cmfb import BAND
 from measure.cycles import (clipping_cycles, cycle_start, phase_windows, stalled_transfers,
                             transfer_ends)
 from measure.dc import bits
@@ -23,19 +23,36 @@ COLUMNS = ["v(dout)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.tr1)", "v(xdut.tr2)"
            "v(xdut.vo1)", "v(xdut.vo2)", "v(xdut.timeout)", "v(xdut.vtop)"]
 
 
+def common_settle(common):
+    """Cycles until a common mode stays within BAND of its level over the last TAIL cycles.
+
+    With a DC input the mean of the two branches ripples with the bit pattern by about 10 mV,
+    so a loop still moving is told by the two halves of the tail, not by a flat run. Such a loop,
+    or one still leaving the band in the tail, counts one more cycle than the record holds.
+    """
+    common = np.asarray(common, dtype=float)
+    if common.size < 2 * TAIL:
+        raise ValueError("too few cycles after the return to tell whether the loop settled")
+    tail = common[-TAIL:]
+    level = tail.mean()
+    outside = np.nonzero(np.abs(common - level) > BAND)[0]
+    moving = abs(tail[:TAIL // 2].mean() - tail[TAIL // 2:].mean()) > BAND / 2
+    if moving or (outside.size and outside[-1] >= common.size - TAIL):
+        return common.size + 1
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
 def recovery(clipped, states):
     """Cycles from the return of the input until the loop runs clean, counting the return cycle as 1.
 
-    Both the last clipping cycle and the settling of each common mode count. A common mode's
-    level is taken from the end of the record, so a loop still moving there has not settled.
+    Both the last clipping cycle and the settling of each common mode count.
     """
     clipped = np.asarray(clipped, dtype=bool)
     hits = np.nonzero(clipped)[0]
     result = {"clip_cycles": int(clipped.sum()), "last_clip_cycle": int(hits[-1]) + 1 if hits.size else 0}
     worst = result["last_clip_cycle"]
     for name, (p, n) in states.items():
-        common = (np.asarray(p, dtype=float) + np.asarray(n, dtype=float)) / 2
-        cycles, _ = settle_cycles(common, float(common[-TAIL:].mean()))
+        cycles = common_settle((np.asarray(p, dtype=float) + np.asarray(n, dtype=float)) / 2)
         result[f"{name}_cycles"] = cycles
         worst = max(worst, cycles)
     result["recovery_cycles"] = worst
@@ -61,31 +78,38 @@ def verdict(result, available):
     return failures
 
 
-def vtop_figures(table, vdd, stalls, settled):
-    """How far vtop is from its own level when C1 samples it, after a stalled first transfer and in normal running.
+def phase_ends(table, vdd, phase, first, last):
+    windows = phase_windows(table["time"], table[phase], vdd, cycle_start(first), cycle_start(last + 1))
+    return [fall for _, fall in windows]
+
+
+def vtop_figures(table, vdd, stalls, settled, disturbed):
+    """How far vtop is from its own level when C1 samples it.
 
     C1 leaves vtop when its phase ends, so the sample is vtop at that edge. The level is the
-    median of those samples over the settled cycles, phase by phase. The state error is what
-    the worst offset after a stall puts on vo1 through C1/C2.
+    median of those samples over the settled cycles, phase by phase. The worst offsets are
+    given after a stalled first transfer, over the disturbed cycles and over the settled ones,
+    and the state error is what the worst of them puts on vo1 through C1/C2.
     """
     time, vtop = table["time"], table["v(xdut.vtop)"]
-    first, last = settled
-    levels, after_stall, normal = [], [], []
+    levels, after_stall, disturbed_offsets, settled_offsets = [], [], [], []
     for phase in ("v(xdut.ph1)", "v(xdut.ph2)"):
-        tail = phase_windows(time, table[phase], vdd, cycle_start(first), cycle_start(last + 1))
-        settled_samples = sample(time, vtop, [fall for _, fall in tail])
+        settled_samples = sample(time, vtop, phase_ends(table, vdd, phase, *settled))
         level = float(np.median(settled_samples))
         levels.append(level)
-        normal.extend(settled_samples - level)
+        settled_offsets.extend(settled_samples - level)
+        disturbed_offsets.extend(sample(time, vtop, phase_ends(table, vdd, phase, *disturbed)) - level)
         ends = [fall for name, fall in stalls if name == phase]
         if ends:
             after_stall.extend(sample(time, vtop, ends) - level)
-    worst_stall = float(np.max(np.abs(after_stall))) if after_stall else 0.0
+    worst = {name: float(np.max(np.abs(values))) if len(values) else 0.0 for name, values in
+             (("stall", after_stall), ("disturbed", disturbed_offsets), ("settled", settled_offsets))}
     return {
         "vtop_level_v": float(np.mean(levels)),
-        "vtop_stall_mv": worst_stall * 1e3,
-        "vtop_settled_mv": float(np.max(np.abs(normal))) * 1e3,
-        "vtop_state_mv": worst_stall * C1_OVER_C2 * 1e3,
+        "vtop_stall_mv": worst["stall"] * 1e3,
+        "vtop_disturbed_mv": worst["disturbed"] * 1e3,
+        "vtop_settled_mv": worst["settled"] * 1e3,
+        "vtop_state_mv": max(worst["stall"], worst["disturbed"]) * C1_OVER_C2 * 1e3,
     }
 
 
@@ -116,7 +140,9 @@ def figures(table, vdd):
 
     stalls = stalled_first_transfers(table, vdd, 1, LAST_CYCLE)
     result["stalls"] = len(stalls)
-    result.update(vtop_figures(table, vdd, stalls, (LAST_CYCLE - TAIL + 1, LAST_CYCLE)))
+    settled = (LAST_CYCLE - TAIL + 1, LAST_CYCLE)
+    disturbed = (step_first, RETURN_CYCLE + TAIL - 1)
+    result.update(vtop_figures(table, vdd, stalls, settled, disturbed))
     return result
 
 

@@ -12,25 +12,26 @@ AVAILABLE = CYCLES - KICK + 1
 
 
 def cmupset_record(upset=0.8, pole=0.6, clip=3, lockup=False):
-    """The second loop kicked down by upset at KICK, clipping for clip cycles or for ever."""
+    """The second loop kicked down by upset at KICK, stalling for clip cycles or clipping for ever."""
     vo1 = [(LEVEL + 0.1, LEVEL - 0.1)] * CYCLES
     vo2 = [(LEVEL + 0.1, LEVEL - 0.1)] * CYCLES
     vt2 = [THRESHOLD] * CYCLES
     for cycle in range(KICK, CYCLES + 1):
         error = upset * pole ** (cycle - KICK)
         vt2[cycle - 1] = THRESHOLD - error
-        common = max(LEVEL - error, 0.5)
-        vo2[cycle - 1] = (common + 0.1, common - 0.1)
-    last = CYCLES if lockup else KICK + clip - 1
-    for cycle in range(KICK, last + 1):
-        vo2[cycle - 1] = (VDD - 0.05, 0.24) if cycle % 2 else (0.24, VDD - 0.05)
-    return build_record(CYCLES, [1, 0] * CYCLES, vo1, vo2, vt2=vt2)
+        vo2[cycle - 1] = (LEVEL - error + 0.1, LEVEL - error - 0.1)
+    stalls = {(cycle, 1) for cycle in range(KICK, KICK + clip)}
+    if lockup:
+        for cycle in range(KICK + clip, CYCLES + 1):
+            vo2[cycle - 1] = (VDD - 0.05, 0.24) if cycle % 2 else (0.24, VDD - 0.05)
+    return build_record(CYCLES, [1, 0] * CYCLES, vo1, vo2, stalls2=stalls, vt2=vt2)
 
 
 def test_good_recovery():
     result = cmupset.figures(cmupset_record(), VDD)
     assert result["upset2_mv"] == pytest.approx(800, rel=1e-3)
     assert result["upset1_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["cm2_step_mv"] == pytest.approx(800, rel=1e-3)
     assert result["clip_cycles"] == 3
     assert result["last_clip_cycle"] == 3
     assert result["clip_cycles_tail"] == 0
@@ -55,7 +56,7 @@ def test_clipping_late_in_the_record_fails():
 
 def test_small_upset_fails():
     result = cmupset.figures(cmupset_record(upset=0.4, clip=0), VDD)
-    assert result["upset2_mv"] == pytest.approx(400, rel=1e-3)
+    assert result["cm2_step_mv"] == pytest.approx(400, rel=1e-3)
     assert cmupset.verdict(result, AVAILABLE)
 
 

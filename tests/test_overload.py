@@ -72,11 +72,28 @@ def test_slow_common_mode_counts_in_either_integrator():
         assert result["recovery_cycles"] == 16
 
 
+def test_ripple_with_the_bit_pattern_is_settled():
+    ripple = 0.9 + 0.012 * np.array([1, -1, 0, 1] * 40)
+    assert overload.common_settle(ripple) == 0
+
+
+def test_drift_at_the_end_is_not_settled():
+    # 0.9 V for most of the record, then a drift of 40 mV over the last 32 cycles
+    drift = np.concatenate([np.full(128, 0.9), 0.9 + np.linspace(0, 0.04, 32)])
+    assert overload.common_settle(drift) == 161
+
+
+def test_period_two_cycle_is_not_settled():
+    lockup = 0.9 + 0.2 * np.array([1, -1] * 80)
+    assert overload.common_settle(lockup) == 161
+
+
 def test_vtop_offset_after_a_stall():
     result = overload.figures(overload_record(vtop_kick=-0.005), VDD)
     assert result["stalls"] == len(STEP) + 5
     assert result["vtop_stall_mv"] == pytest.approx(5, rel=1e-3)
     assert result["vtop_state_mv"] == pytest.approx(1.25, rel=1e-3)
+    assert result["vtop_disturbed_mv"] == pytest.approx(5, rel=1e-3)
     assert result["vtop_settled_mv"] == pytest.approx(0, abs=1e-6)
 
 
