@@ -52,7 +52,7 @@ accuracy: $(VENV)/done
 # (about 90 and 20 minutes); make -j2 cmupset runs both upsets side by side
 RECOVERY := benches/overload.toml
 KICK1 := kick1=0.7u
-KICK2 := kick2=0.28u
+KICK2 := kick2=0.45u
 overload: $(VENV)/done layout
 	signoff sim $(RECOVERY) overload --corner ss --samples 0 --out build/overload
 

@@ -72,7 +72,8 @@ covering part is not built yet, the entry says so and the item stands in ``signo
      - Costs margin
      - After its fixed preset each transfer checks the ZCD: below the threshold means done at
        once with vo at vdd. A timer from the bias current ends a stalled first ramp.
-     - Not run yet: the 1.0 V step in and out on the model and once on the transistors
+     - The 1.0 V step in and out and 0.9 V common-mode upsets of either integrator on the
+       transistors at ss (``make overload``, ``make cmupset``). The model run is not built yet
        (pending ``overload``).
    * - R9
      - kT/C was taken at room temperature and the budget did not say it leaves out

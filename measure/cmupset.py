@@ -4,8 +4,9 @@ import os
 
 import numpy as np
 
-from measure.cmfb import reference_level, settle_cycles
+from measure.cmfb import BAND, reference_level
 from measure.cycles import clipping_cycles, cycle_start, phase_windows
+from measure.overload import stalled_first_transfers, vtop_figures
 from measure.report import print_figures, run
 from measure.waves import read_table, sample
 
@@ -15,7 +16,8 @@ LAST_CYCLE = 42
 LEAST_UPSET = 0.75
 PERSIST = 8
 COLUMNS = ["v(dout)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.tr1)", "v(xdut.tr2)",
-           "v(xdut.vo1)", "v(xdut.vo2)", "v(xdut.xint1.vt1)", "v(xdut.xint2.vt2)", "v(xdut.timeout)"]
+           "v(xdut.vo1)", "v(xdut.vo2)", "v(xdut.xint1.vt1)", "v(xdut.xint2.vt2)", "v(xdut.timeout)",
+           "v(xdut.vtop)"]
 
 
 def threshold_samples(table, stage, vdd, first, last):
@@ -41,6 +43,27 @@ def clipping_figures(clipped):
         "last_clip_cycle": int(hits[-1]) + 1 if hits.size else 0,
         "clip_cycles_tail": int(clipped[-PERSIST:].sum()),
     }
+
+
+def settle_cycles(common, reference):
+    """Cycles from the kick until the common mode stays within BAND of its level before it.
+
+    The second common mode ripples with the bit pattern by about 15 mV peak to peak at ss even
+    when nothing was kicked, so the end of the record is judged by the means of its last two
+    groups of four cycles, not by a flat run. A loop outside the band in the last PERSIST cycles,
+    or still moving there, counts one more cycle than the record holds.
+    Returns (cycles, largest excursion).
+    """
+    common = np.asarray(common, dtype=float)
+    if common.size <= PERSIST:
+        raise ValueError("too few cycles after the kick to tell whether the loop settled")
+    error = np.abs(common - reference)
+    tail = common[-PERSIST:]
+    moving = abs(tail[:PERSIST // 2].mean() - tail[PERSIST // 2:].mean()) > BAND / 2
+    if moving or np.any(error[-PERSIST:] > BAND):
+        return common.size + 1, float(error.max())
+    outside = np.nonzero(error > BAND)[0]
+    return (int(outside[-1]) + 1 if outside.size else 0), float(error.max())
 
 
 def settling_figures(before, after):
@@ -78,6 +101,10 @@ def figures(table, vdd):
                                                  threshold_samples(table, stage, vdd, DISTURBED_CYCLE, LAST_CYCLE))
     result.update(settling_figures(before, after))
     result.update(clipping_figures(clipped))
+    stalls = stalled_first_transfers(table, vdd, DISTURBED_CYCLE, LAST_CYCLE)
+    result["stalls"] = len(stalls)
+    settled = (LAST_CYCLE - PERSIST + 1, LAST_CYCLE)
+    result.update(vtop_figures(table, vdd, stalls, settled, (DISTURBED_CYCLE, LAST_CYCLE)))
     return result
 
 

@@ -38,7 +38,17 @@ def test_good_recovery():
     # 0.8 V decaying by 0.6 a cycle is inside 25 mV from the eighth cycle on
     assert result["cm2_cycles"] == 7
     assert result["cm1_cycles"] == 0
+    assert result["stalls"] == 0
     assert cmupset.verdict(result, AVAILABLE) == []
+
+
+def test_vtop_offset_after_a_first_stall():
+    vo = [(LEVEL + 0.1, LEVEL - 0.1)] * CYCLES
+    record = build_record(CYCLES, [1, 0] * CYCLES, vo, vo, stalls1={(KICK + 1, 0)}, vtop_kick=0.003)
+    result = cmupset.figures(record, VDD)
+    assert result["stalls"] == 1
+    assert result["vtop_stall_mv"] == pytest.approx(3, rel=1e-3)
+    assert result["vtop_state_mv"] == pytest.approx(0.75, rel=1e-3)
 
 
 def test_persistent_clipping_fails():
@@ -67,6 +77,22 @@ def test_slow_loop_sets_the_settling_in_either_order():
     for first, second in [(fast, slow), (slow, fast)]:
         result = cmupset.settling_figures(before, {"cm1": (first, first), "cm2": (second, second)})
         assert result["settle_cycles"] == 16
+
+
+def test_ripple_after_settling_is_settled():
+    ripple = LEVEL + 0.3 * 0.6 ** np.arange(AVAILABLE) + 0.0075 * np.array([1, -1, 0, 1] * 8)[:AVAILABLE]
+    # 0.3 V decaying by 0.6 a cycle with 7.5 mV of ripple is inside 25 mV from the sixth cycle on
+    assert cmupset.settle_cycles(ripple, LEVEL)[0] == 5
+
+
+def test_drift_at_the_end_is_not_settled():
+    # inside the band at the end, but moving by 24 mV over the last eight cycles
+    drift = np.concatenate([np.full(AVAILABLE - 8, LEVEL), LEVEL + np.linspace(0, 0.024, 8)])
+    assert cmupset.settle_cycles(drift, LEVEL)[0] == AVAILABLE + 1
+
+
+def test_held_off_level_is_not_settled():
+    assert cmupset.settle_cycles(np.full(AVAILABLE, LEVEL + 0.04), LEVEL)[0] == AVAILABLE + 1
 
 
 def test_missing_record_fails(tmp_path, monkeypatch):

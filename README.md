@@ -154,7 +154,9 @@ reads SIGNOFF PASS.
     make check    # unit tests, the layout, then signoff run on each configuration, then the pending list
 
 Both set up a Python environment in `build/venv` first. `make check` is what CI runs
-(`.ci/run`).
+(`.ci/run`). Two longer runs at ss stay outside CI: `make overload` (the 1.0 V step in and out,
+about 80 minutes) and `make -j2 cmupset` (a 0.9 V common-mode upset of each integrator, about
+20 minutes each). Their results are in doc/notes/overload-recovery.md.
 
 ## Layout of the first integrator
 

@@ -58,6 +58,7 @@ a differential one attenuated by 2 sin(pi f T/2), about 38 dB at 50 Hz (calculat
 electrode front end should keep its common mode steady at mains frequency.
 
 A transfer whose ZCD already reads below its threshold after the 250 ns preset ends at once with
-its output at vdd. A stalled first transfer is ended by a timer after 15 to 22 us. Recovery from
-overload has not been characterised yet. At ss a large common-mode upset of the second integrator
-left it in a clipping cycle (doc/notes/overload-lockup-ss.md), so apply rst_n after an overload.
+its output at vdd. A stalled first transfer is ended by a timer after 15 to 22 us. At ss the
+modulator leaves a 1.0 V differential step within 5 cycles of the input's return, and a 0.9 V
+upset of either common mode within 16 cycles, with no reset (doc/notes/overload-recovery.md).
+Only ss has been run.

@@ -19,3 +19,7 @@ The second kick started at 0.05 uA and was raised to 0.07 and then 0.1 uA, becau
 the second common mode by only 227 and 243 mV, under the 0.25 V error that the row starts from.
 The kick lands in phase 1 and mostly moves the n branch, so the common mode takes half of it.
 At 0.1 uA the second loop moves by 294 mV at ss and settles in 6 cycles without clipping.
+
+The same two kicks no longer lock the loop in the design as it stands. At ss they move the
+common modes by 462 and 343 mV and both settle in 6 cycles, and single kicks that move either
+common mode by more than 0.9 V settle too (doc/notes/overload-recovery.md).
