@@ -5,8 +5,7 @@ import os
 import numpy as np
 
 from measure.cmfb import BAND
-from measure.cycles import (clipping_cycles, cycle_start, phase_windows, stalled_transfers,
-                            transfer_ends)
+from measure.cycles import clipping_cycles, cycle_start, phase_windows, stalled_transfers
 from measure.dc import bits
 from measure.report import print_figures, run
 from measure.waves import read_table, sample
