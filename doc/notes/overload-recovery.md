@@ -47,12 +47,13 @@ times are with eight to ten ngspice runs sharing eight cores.
 | cmup1c | cmupset, kick1=0.7u, vtop saved | 1,348 s | 3,279 | pass, same figures as cmup1b |
 | cmup2 | cmupset, kick2=0.28u | 1,094 s | 3,260 | too small: the second common mode moved by 517 mV |
 | cmup2b | cmupset, kick2=0.45u | 1,085 s | 3,240 | pass: second common mode 914 mV off, settled in 14 cycles |
+| cmup2c | cmupset, kick2=0.45u, vtop saved | 1,109 s | 3,240 | pass, same figures as cmup2b, vtop_disturbed_mv 44.9 |
 | cmup12 | cmupset, kick1=0.35u, kick2=0.1u | 1,270 s | 3,276 | no lockup: both settle in 6 cycles (upsets of 462 and 343 mV) |
 
-The overload1 deck was started before the measurement was attached as its post, and the
-cmup1b, cmup2 and cmup2b records hold no vtop. Their figures come from running the
-measurement on those run folders, and the last three from the settling and clipping functions
-alone.
+The overload1 deck was started before the measurement was attached as its post, so its figures
+come from running `python3 -m measure.overload` on its folder. The cmup1b, cmup2 and cmup2b
+records hold no vtop, and their settling and clipping figures come from the measurement's own
+functions run on those folders. cmup2c ran with the final measurement as its post.
 
 ### 1.0 V step (overload1)
 
@@ -75,7 +76,7 @@ cycles later.
 
 ### Common-mode upsets
 
-| Figure | cmup1c (first loop) | cmup2b (second loop) |
+| Figure | cmup1c (first loop) | cmup2c (second loop) |
 | --- | --- | --- |
 | threshold move (upset1_mv, upset2_mv) | 545, 296 mV | 9, 405 mV |
 | output common-mode excursion (cm1_step_mv, cm2_step_mv) | 909, 495 mV | 12, 914 mV |
@@ -83,6 +84,7 @@ cycles later.
 | clip_cycles, last_clip_cycle | 5, 11 | 8, 10 |
 | clip_cycles_tail | 0 | 0 |
 | stalls of the first transfer | 2 | 0 |
+| vtop_stall_mv, vtop_disturbed_mv | 3.3, 3.3 | 0, 44.9 |
 
 The first kick pins vo1 at ground in both transfers of cycle 13, and the stall timer ends both.
 The first threshold stops near 0.32 V, the low end of the CMFB OTA's output, so the output
@@ -94,7 +96,8 @@ at vdd on the way back, and the last clip comes in the tenth cycle.
 The period-2 cycle of doc/notes/overload-lockup-ss.md did not appear with the kicks of that note
 (run cmup12). In the design as it stands they upset the common modes by only 462 and 343 mV, and
 the larger single kicks of cmup1c and cmup2b, which move a common mode by more than 0.9 V, settle
-too. vtop after the stalls of cmup1c is covered in doc/notes/vtop-after-stall.md.
+too. vtop after the stalls of cmup1c and the late second transfer of cmup2c is covered in
+doc/notes/vtop-after-stall.md.
 
 ## Not run
 

@@ -32,4 +32,19 @@ is why the offset at the sample is larger than one time constant alone would giv
 A sample offset of dv on C1 puts C1/C2 times dv on that branch's state, so the worst case moves
 vo1 by 0.83 mV once. That transfer is already clipped at ground, about 0.9 V away from where the
 loop holds its common mode, and by the next cycle vtop is within 0.06 mV again. The first common
-mode took 13 cycles to settle in that run, set by its own loop. We therefore leave vtop as it is.
+mode took 13 cycles to settle in that run, set by its own loop.
+
+## A late second transfer
+
+The upset of the second loop (run cmup2c, kick2 = 0.45 uA, ss) gave a larger offset without any
+stall of the first transfer. In the kicked cycle vo2 runs down to ground in both transfers, the
+second transfer of phase 1 ends late, and C3 returns to vtop from an island far from the
+threshold. vtop was still 101 mV low 2 us before the phase end, and C1 sampled it 44.9 mV low
+(5.6 mV in phase 2 of the same cycle). That puts about 11 mV on the p branch of vo1 once. In
+every later cycle the offsets were under 0.06 mV, the first integrator stayed inside its range
+(0.79 and 1.03 V in the next cycle), and both loops settled in 14 cycles.
+
+So vtop does not stop the recovery in either case, and we leave it as it is. The one-cycle
+error after a late second transfer is a few percent of full scale, in a cycle in which the
+second integrator is already clipped. Stiffening vtop would need a lower divider impedance,
+which costs reference current, or more decoupling, and was not tried.
