@@ -6,7 +6,7 @@ CONFIG := signoff/addsepd.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT := build/layout/integrator1.gds
 
-.PHONY: all dc check unit sizing layout layout-image accuracy crossings clean
+.PHONY: all dc check unit sizing layout layout-image accuracy crossings overload cmupset cmupset1 cmupset2 clean
 
 all: check
 
@@ -52,6 +52,19 @@ accuracy: $(VENV)/done
 CROSSINGS := ss,ff_lowv_hot,ss_passives_low,ff_passives_high
 crossings: $(VENV)/done layout
 	signoff sim crossings/addsepd.toml startup bias zcd phasegen quantizer cmfb ctgain -j 2 --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# overload and common-mode recovery at ss, outside CI because the records are long
+# (about 90 and 20 minutes); make -j2 cmupset runs both upsets side by side
+RECOVERY := benches/overload.toml
+KICK1 := kick1=0.7u
+KICK2 := kick2=0.45u
+overload: $(VENV)/done layout
+	signoff sim $(RECOVERY) overload --corner ss --samples 0 --out build/overload
+
+cmupset: cmupset1 cmupset2
+
+cmupset1 cmupset2: cmupset%: $(VENV)/done layout
+	signoff sim $(RECOVERY) cmupset --corner ss --samples 0 --at $(KICK$*) --out build/cmupset$*
 
 clean:
 	rm -rf build

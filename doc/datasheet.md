@@ -59,6 +59,7 @@ electrode front end should keep its common mode steady at mains frequency.
 
 A transfer whose ZCD already reads below its threshold after the preset (about 320 ns at tt)
 ends at once with its output at vdd. A stalled first transfer is ended by a timer after 14 to
-24 us (bias bench at the crossings, doc/notes/crossings.md). Recovery from
-overload has not been characterised yet. At ss a large common-mode upset of the second integrator
-left it in a clipping cycle (doc/notes/overload-lockup-ss.md), so apply rst_n after an overload.
+24 us (bias bench at the crossings, doc/notes/crossings.md). At ss the modulator leaves a 1.0 V
+differential step within 5 cycles of the input's return, and a 0.9 V upset of either common mode
+within 16 cycles, with no reset (doc/notes/overload-recovery.md). Only ss has been run, and
+those runs predate the longer preset.

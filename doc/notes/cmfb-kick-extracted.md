@@ -10,5 +10,9 @@ than passing unchecked. The ctgain bench was not affected, because vx1 and vt1 c
 labels in the layout and keep their names.
 
 Fix: benches/cmfb.sp now drives xdut.xint1.xcm_vi. The kick into the second integrator still
-uses xcm.vi, because that block is simulated from its schematic. The cmupset bench uses the same
-source and needs the same change before it is run on the drawn integrator.
+uses xcm.vi, because that block is simulated from its schematic.
+
+The cmupset bench had the same source. Its first run at ss (kick1 = 0.7 uA) moved the first
+output common mode by 3.5 mV, as with no kick. It now drives xdut.xint1.xcm_vi too, and the same
+kick moves the first threshold by 545 mV and the first output common mode by 909 mV
+(doc/notes/overload-recovery.md).
