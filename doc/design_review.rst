@@ -224,3 +224,22 @@ unless the entry says otherwise.
      - None. The second integrator's common-mode loop holds the mean of the two held outputs near
        0.9 V, and neither output went below 0.638 V in the dc run at tt.
      - Quantizer block bench (errors_edge), ``dc`` (vo2_min); doc/notes/crossings.md.
+   * - R25
+     - At ss a 0.77 V common-mode upset left the second integrator in a clipping cycle that it
+       never left, and no run covered overload and recovery on the transistors.
+     - Blocks R8
+     - No detector was added: with the design as it stands a 1.0 V differential step recovers
+       5 cycles after the input returns (density 0.742 over the next 128 bits), and a 0.9 V
+       upset of either common mode settles within 16 cycles, with no clipping cycle in the last
+       8. The runs predate the longer preset of R22.
+     - ``make overload``, ``make cmupset`` at ss, outside CI (doc/notes/overload-recovery.md,
+       doc/notes/overload-lockup-ss.md).
+   * - R26
+     - vtop is a 380 kOhm node with a 2.9 us time constant at ss, so after a stalled first ramp
+       the next sample could land several mV off.
+     - Minor
+     - None. In the first-integrator upset at ss the stall timer tripped 17 us before the sample,
+       C1 took vtop 3.3 mV off once (0.83 mV on vo1) and under 0.06 mV the cycle after. A late
+       second transfer in the second-integrator upset left one sample 45 mV off (about 11 mV on
+       vo1), and the loop still settled in 14 cycles.
+     - ``make cmupset`` records (doc/notes/vtop-after-stall.md).
