@@ -222,7 +222,8 @@ unless the entry says otherwise.
        common mode at 0.5 to 0.6 V.
      - Minor
      - None. The second integrator's common-mode loop holds the mean of the two held outputs near
-       0.9 V, and neither output went below 0.638 V in the dc run at tt.
+       0.9 V. The lowest single output in the CI dc runs was 0.591 V, with the other branch far
+       above it, so that decision is not a close one.
      - Quantizer block bench (errors_edge), ``dc`` (vo2_min); doc/notes/crossings.md.
    * - R25
      - At ss a 0.77 V common-mode upset left the second integrator in a clipping cycle that it

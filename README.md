@@ -31,37 +31,39 @@ noise of that shared conveyor land equally on both branches and cancel in the di
 
 ## Results
 
-Figures are from the schematic (transistors with estimated wire loads), each run named beside
-it. `signoff` is the project's sign-off tool and judges these rows from
-`signoff/addsepd.toml`. Only a last line of SIGNOFF PASS is signed off; while items stand in
-`signoff/pending` the run ends SIGNOFF OPEN.
+`signoff` is the project's sign-off tool and judges these rows from `signoff/addsepd.toml` and
+`signoff/integrator1.toml`. Only a last line of SIGNOFF PASS is signed off; while items stand in
+`signoff/pending` the run ends SIGNOFF OPEN. The figures below are from the CI run of
+2026-12-23 (`.ci/run` on a fresh clone, `make check`), with the design as committed. The first
+integrator is simulated from its extracted layout (capacitance only) in every bench that
+includes it, and every other block from its schematic with estimated wire loads.
 
-| Row | Limit | Figure | Run | From |
-| --- | --- | --- | --- | --- |
-| density_tt | 0.73 to 0.77 at tt | 0.742 | dc at tt | schematic |
-| density | 0.73 to 0.77, every corner | 0.742 at tt, ss and ff | dc at tt, ss, ff | schematic |
-| density_mismatch | 0.73 to 0.77, 4 samples | 0.734 to 0.742 (lowest in sample 2) | dc at tt, `--samples 4` | schematic |
-| power | at most 20 uW at tt | 2.57 uW (ss 2.10, ff 3.65) | dc at tt, ss, ff | schematic |
-| ct_gain_error | within 1 % | 0.12 % at tt, 1.21 % at ss (missed), 0.17 % at ff | ctgain at tt, ss, ff | schematic (the row is meant for the extracted layout) |
-| noise | at most 40 uV rms, ss at 85 C | 22.9 uV rms | noise at ss, 85 C | schematic estimate |
-| noise_stretch | at most 20 uV rms (stretch) | 22.9 uV rms (missed) | noise at ss, 85 C | schematic estimate |
-| cm_settle | at most 16 cycles | 7 cycles at tt, 6 at ss, 7 at ff | cmfb at tt, ss, ff | schematic |
-| bias_startup | at most 50 us | 9.2 us at tt, 10.6 at ss, 7.6 at ff | startup at tt, ss, ff | schematic |
+| Row | Limit | tt | ss | ff | From |
+| --- | --- | --- | --- | --- | --- |
+| density_tt | 0.73 to 0.77 at tt | 0.742 | | | dc, extracted first integrator |
+| density | 0.73 to 0.77 | 0.742 | 0.742 | 0.742 | dc, extracted first integrator |
+| density_mismatch | 0.73 to 0.77, 4 samples at tt | 0.734 to 0.742 (lowest in sample 4) | | | dc, extracted first integrator |
+| power | at most 20 uW at tt | 2.23 uW | 1.73 uW | 3.43 uW | dc, extracted first integrator |
+| ct_gain_error | within 1 % | 0.446 % | 0.497 % | 0.401 % | ctgain, extracted first integrator |
+| noise | at most 40 uV rms, ss at 85 C | | 25.5 uV rms | | noise, schematic estimate |
+| noise_stretch | at most 20 uV rms (stretch) | | 25.5 uV rms (missed) | | noise, schematic estimate |
+| cm_settle | at most 16 cycles | 6 | 6 | 6 | cmfb, extracted first integrator |
+| bias_startup | at most 50 us | 14.0 us | 15.8 us | 12.2 us | startup, extracted first integrator |
 
-Each run is `signoff sim signoff/addsepd.toml BENCH --corner CORNER`, made on 2026-12-23 with the
-design as committed. The dc runs also print the worst times from a phase edge to done1 (3.45 us at
-tt, 4.18 us at ss, 2.71 us at ff, up to 4.68 us in the mismatch samples) and done2 (6.46, 6.81 and
-5.58 us, up to 8.77 us under mismatch), and the held outputs stay within 0.52 to 1.27 V (vo1) and
-0.66 to 1.10 V (vo2) at every corner. In the ctgain runs a branch keeps 99.98 % of its state over a
-swap at tt (99.72 % at ss) and vx1 peaks at 1.40 V at tt and 1.51 V at ff. The ct_gain_error miss
-at ss is open in `signoff/pending` (doc/notes/ct-gain-ss.md).
+The power at ss and ff is printed beside the row, which the specification sets at tt. The dc
+runs also give the latest done after the phase edge (done1 3.55, 4.32 and 2.85 us and done2
+7.12, 7.68 and 6.23 us at tt, ss and ff, up to 4.90 and 9.69 us under mismatch) and keep the held
+outputs within 0.53 to 1.27 V (vo1) and 0.59 to 1.18 V (vo2) at every corner and sample. At tt
+the modulator draws 0.146 uW from vcm and 0.019 uW from vrefp and returns 0.081 uW into vrefn.
+In the ctgain runs the input-referred offset is -2.56, -1.52 and -1.91 mV at tt, ss and ff, and
+vx1 peaks at 1.39 V at tt and 1.52 V at ff.
 
-Rows that need parts not built yet (the model, the test controller, the flow and the drawn
-first integrator) are listed in `signoff/pending` with their reasons.
-
-The crossings of the ranges (slow transistors with low passives, fast ones with high passives,
-fast and hot at low supply) are run outside CI by `make crossings`. Their results are in
-doc/notes/crossings.md.
+Overload, common-mode upsets and the crossings of the ranges are run outside CI
+(`make overload`, `make cmupset`, `make crossings`). At ss a 1.0 V differential step recovers
+5 cycles after the input returns, and a 0.9 V upset of either common mode settles within 16
+cycles (doc/notes/overload-recovery.md). Every row holds at the crossings
+(doc/notes/crossings.md). Rows that need parts not built yet (the model, the test controller
+and its flow) are listed in `signoff/pending` with their reasons.
 
 ## How it works
 
@@ -211,22 +213,24 @@ unit, so the ratio C1/C2 holds within 0.05 %. The picture is a generated file, d
 | Figure | tt | ss | Budget |
 | --- | --- | --- | --- |
 | MOSFETs in the modulator, standard cells included (schematic) | 447 | 447 | under 450 |
-| Accepted timepoints a cycle, dc run | 3,285 | | 1,600 |
-| Milliseconds a timepoint, dc run | 10.0 | | |
-| Wall time of one dc run (162 cycles, one core) | 84 min | over 90 min | under 15 min at ss |
+| Accepted timepoints a cycle, dc run | 3,300 | 3,312 | 1,600 |
+| Milliseconds a timepoint, dc run | 7.88 | 8.04 | |
+| Wall time of one dc run (162 cycles, one core) | about 70 min | about 72 min | under 15 min at ss |
 | Wall time of ctgain (21 cycles) | 11 min | 11 min | |
-| Wall time of cmfb (36 cycles) | 35 min | | |
-| Wall time of startup (120 us) | 2 min | | |
+| Wall time of cmfb (36 cycles) | 35 min | 17 min | |
+| Wall time of startup (120 us) | 2 min | 2 min | |
 | Wall time of noise | 2 s | 2 s | |
+| Wall time of CI (`.ci/run`, eight cores) | 92.5 min | | 40 min |
 
-The dc, cmfb and startup figures come from runs made with about ten ngspice runs sharing the eight
-cores of the machine, so a timepoint cost 10 ms instead of the 4.7 ms of an idle machine; the dc
-run at ss reached signoff's 90-minute limit under that load. The ctgain runs had six runs beside
-them. The run is over its budget and the item stands in `signoff/pending`
+The dc figures and the CI time are from the CI run of 2026-12-23, in which the seven dc runs
+shared the eight cores with one other run at a time (signoff's whole addsepd run took 74 minutes,
+integrator1's 18). A timepoint cost 7.9 to 8.3 ms there, against 4.7 ms on an idle machine. The
+ctgain, cmfb and startup times are from single runs made with six to ten ngspice runs on the
+machine, those at ss from the crossing runs (doc/notes/crossings.md). The run is over its budget and the item stands in `signoff/pending`
 (doc/notes/run-cost.md). Most timepoints go to the events of the phase generator, the done
 latches and the ZCD outputs, not to the ramps. `make accuracy` compares the ends of every transfer
 of a 12-cycle run at the project's tolerances with a tight reference (reltol 1e-5, 5 ns maximum
-step); it runs outside CI and takes about an hour.
+step). It runs outside CI, and at ss it agreed within 0.26 mV in 32 minutes (doc/notes/run-cost.md).
 
 Every bench runs with method=gear, reltol=1e-4 and trtol=1. Looser settings let latches of the
 standard cells flip inside a time step and misplace ZCD trips (doc/notes/simulator-tolerance.md).

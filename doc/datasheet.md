@@ -22,22 +22,25 @@ and low-frequency noise are common to both branches.
 
 | Parameter | Condition | Value | Limit | From |
 | --- | --- | --- | --- | --- |
-| Ones density | 0.45 V differential DC input, 128 bits after 32 cycles | 0.742 at tt, ss and ff | 0.73 to 0.77 | schematic, dc |
-| Ones density under mismatch | tt, 4 samples | 0.734 to 0.742 | 0.73 to 0.77 | schematic, dc |
-| Supply power | tt (ss, ff) | 2.57 uW (2.10, 3.65) | at most 20 uW at tt | schematic, dc |
-| Charge-transfer gain error, first integrator | against C1/C2 = 0.25 | 0.12 % at tt, 1.21 % at ss, 0.17 % at ff | within 1 % | schematic, ctgain |
-| Input-referred noise | 0.5 to 100 Hz, ss at 85 C | 22.9 uV rms | at most 40 uV rms | schematic estimate, noise |
-| Common-mode settling | 0.25 V error to within 25 mV | 7 cycles at tt, 6 at ss, 7 at ff | at most 16 cycles | schematic, cmfb |
-| Bias start-up | to within 5 % after a 10 us supply ramp | 9.2 us at tt, 10.6 us at ss, 7.6 us at ff | at most 50 us | schematic, startup |
-| Latest done1, done2 after the phase edge | tt, ss, ff | 3.45, 4.18, 2.71 us; 6.46, 6.81, 5.58 us | | schematic, dc |
-| MOSFETs | standard cells included | 446 | | netlist of the dc run |
+| Ones density | 0.45 V differential DC input, 128 bits after 32 cycles | 0.742 at tt, ss and ff | 0.73 to 0.77 | dc |
+| Ones density under mismatch | tt, 4 samples | 0.734 to 0.742 | 0.73 to 0.77 | dc |
+| Supply power | tt (ss, ff) | 2.23 uW (1.73, 3.43) | at most 20 uW at tt | dc |
+| Charge-transfer gain error, first integrator | against C1/C2 = 0.25 | 0.446 % at tt, 0.497 % at ss, 0.401 % at ff | within 1 % | ctgain, extracted layout |
+| Input-referred offset, first integrator | tt, 8 mismatch samples | -2.67 to -2.44 mV | | ctgain, extracted layout before the vbn shield |
+| Input-referred noise | 0.5 to 100 Hz, ss at 85 C | 25.5 uV rms | at most 40 uV rms | noise, schematic estimate |
+| Common-mode settling | 0.25 V error to within 25 mV | 6 cycles at tt, ss and ff | at most 16 cycles | cmfb |
+| Bias start-up | to within 5 % after a 10 us supply ramp | 14.0 us at tt, 15.8 us at ss, 12.2 us at ff | at most 50 us | startup |
+| Overload recovery | 1.0 V differential for 16 cycles, back to 0.45 V, ss | 5 cycles | | overload |
+| Latest done1, done2 after the phase edge | tt, ss, ff | 3.55, 4.32, 2.85 us; 7.12, 7.68, 6.23 us | | dc |
+| Area of the first integrator | drawn | 297.7 um x 110.7 um | | layout |
+| MOSFETs | standard cells included, schematic | 447 | | startup netlist |
 
-Each figure is from `signoff sim signoff/addsepd.toml BENCH --corner CORNER` of 2026-12-23 on the
-schematic. The charge-transfer gain misses its limit at ss, and that row is still open.
-
-The noise figure is an estimate of circuit noise alone (ZCD noise from .noise plus kT/C),
-without quantization noise. SNDR, SFDR and the production-test counts need the real-number model
-and the test controller, which are not built yet.
+The transistor figures are from the CI run of 2026-12-23, with the first integrator as extracted
+and the other blocks as schematics. The offset is from `signoff sim signoff/addsepd.toml ctgain
+--corner tt --samples 8` and the overload recovery from `make overload`, both made before the vbn
+shield and the longer preset. The noise figure is an estimate of circuit noise alone (ZCD noise from
+.noise plus kT/C), without quantization noise. SNDR, SFDR and the production-test counts need
+the real-number model and the test controller, which are not built yet.
 
 ## Pins
 

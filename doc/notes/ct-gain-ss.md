@@ -81,7 +81,9 @@ by name, as it keeps vx1.
 | the same with the top plates at 0.82 V | 0.11 % | 1.21 % | | ctgain at tt and ss |
 | top plates at 0.82 V, C3's tracking change undone (doc/notes/island-cutoff-ss.md) | 0.115 % | 1.212 % | 0.168 % | ctgain, 49 cycles, at each corner |
 | threshold taken out in the fit, same 49-cycle record | | 0.303 % | | 49-cycle ctgain deck at ss with extra nodes saved, run by hand |
-| threshold taken out, bench cut to 21 cycles | 0.117 % | 0.156 % | FF_PCT | `signoff sim signoff/addsepd.toml ctgain --corner X`, schematic as committed |
+| threshold taken out, bench cut to 21 cycles | 0.117 % | 0.156 % | not run | `signoff sim signoff/addsepd.toml ctgain --corner X`, schematic as committed |
+| the same on the extracted first integrator, before the vbn shield and the longer preset | 0.447 % | 0.495 % | 0.409 % | `signoff sim signoff/addsepd.toml ctgain --corner X --samples 0` |
+| extracted, vbn shield and 320 ns preset | | 0.497 % | | crossing run at ss (doc/notes/crossings.md) |
 
 On the 21-cycle record the fit without the threshold gives 0.74 % at tt and 1.37 % at ss, because
 the zero-input window now starts at cycle 4 while the common-mode loop is still settling. With the
@@ -100,4 +102,10 @@ with five other ngspice runs on the machine, where the 49-cycle bench had gone p
 
 ## Offset under mismatch
 
-MISMATCH_TEXT
+ctgain prints the input-referred offset, the difference of the two branches' zero-input drifts
+over the mean input gain. At tt on the extracted integrator (before the vbn shield and the longer
+preset) the nominal run gives -2.57 mV, and eight mismatch samples
+(`signoff sim signoff/addsepd.toml ctgain --corner tt --samples 8`) give -2.67 to -2.44 mV with a
+sigma of 0.076 mV, and a gain error of 0.390 to 0.501 %. The worst offset, -2.67 mV, is the one
+the test-count rows take. The spread is small because both branches share the conveyor, so its
+mismatch lands on both and only the switches and capacitors of each branch differ.

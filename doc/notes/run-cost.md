@@ -76,3 +76,9 @@ and 0.12 mV (second), and the held states within 0.33 mV, against limits of 4 an
 scatter of doc/notes/simulator-tolerance.md. The run gave 3,141 timepoints a cycle against
 21,018 for the reference, and took 32 minutes with eight other ngspice runs on the machine.
 bypass=1 was not tried in this round.
+
+## CI after the second round
+
+In the CI run of 2026-12-23 the seven dc runs gave 3,151 to 3,335 accepted timepoints a cycle
+(3,300 at tt, 3,312 at ss, 3,151 at ff) at 7.8 to 8.3 ms each, and the whole of `.ci/run` took
+92.5 minutes on eight cores, against the 40 minutes this round aimed at.
