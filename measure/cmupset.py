@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from measure.cmfb import BAND, reference_level
-from measure.cycles import clipping_cycles, cycle_start, phase_windows
+from measure.cycles import clip_summary, clipping_cycles, phase_ends
 from measure.overload import stalled_first_transfers, vtop_figures
 from measure.report import print_figures, run
 from measure.waves import read_table, sample
@@ -22,12 +22,8 @@ COLUMNS = ["v(dout)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.tr1)", "v(xdut.tr2)"
 
 def threshold_samples(table, stage, vdd, first, last):
     """A loop's ZCD threshold at the end of every phase of cycles first to last."""
-    time = table["time"]
-    ends = []
-    for phase in ("v(xdut.ph1)", "v(xdut.ph2)"):
-        windows = phase_windows(time, table[phase], vdd, cycle_start(first), cycle_start(last + 1))
-        ends.extend(fall for _, fall in windows)
-    return sample(time, table[f"v(xdut.xint{stage}.vt{stage})"], sorted(ends))
+    ends = [end for phase in ("v(xdut.ph1)", "v(xdut.ph2)") for end in phase_ends(table, vdd, phase, first, last)]
+    return sample(table["time"], table[f"v(xdut.xint{stage}.vt{stage})"], sorted(ends))
 
 
 def upset(before, after):
@@ -36,13 +32,9 @@ def upset(before, after):
 
 
 def clipping_figures(clipped):
-    clipped = np.asarray(clipped, dtype=bool)
-    hits = np.nonzero(clipped)[0]
-    return {
-        "clip_cycles": int(clipped.sum()),
-        "last_clip_cycle": int(hits[-1]) + 1 if hits.size else 0,
-        "clip_cycles_tail": int(clipped[-PERSIST:].sum()),
-    }
+    result = clip_summary(clipped)
+    result["clip_cycles_tail"] = int(np.asarray(clipped, dtype=bool)[-PERSIST:].sum())
+    return result
 
 
 def settle_cycles(common, reference):

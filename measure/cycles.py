@@ -119,3 +119,16 @@ def clipping_cycles(table, vdd, first, last):
         clipped |= np.any(stalled | at_rail(held, vdd), axis=1)
         states[f"cm{stage}"] = (held[:, 0], held[:, 1])
     return clipped, states
+
+
+def phase_ends(table, vdd, phase, first, last):
+    """Fall of every pulse of one phase in cycles first to last."""
+    windows = phase_windows(table["time"], table[phase], vdd, cycle_start(first), cycle_start(last + 1))
+    return [fall for _, fall in windows]
+
+
+def clip_summary(clipped):
+    """Count of clipping cycles and the last of them, counting the record's first cycle as 1."""
+    clipped = np.asarray(clipped, dtype=bool)
+    hits = np.nonzero(clipped)[0]
+    return {"clip_cycles": int(clipped.sum()), "last_clip_cycle": int(hits[-1]) + 1 if hits.size else 0}

@@ -5,7 +5,8 @@ import os
 import numpy as np
 
 from measure.cmfb import BAND
-from measure.cycles import clipping_cycles, cycle_start, phase_windows, stalled_transfers
+from measure.cycles import (clip_summary, clipping_cycles, cycle_start, phase_ends, phase_windows,
+                            stalled_transfers)
 from measure.dc import bits
 from measure.report import print_figures, run
 from measure.waves import read_table, sample
@@ -46,9 +47,7 @@ def recovery(clipped, states):
 
     Both the last clipping cycle and the settling of each common mode count.
     """
-    clipped = np.asarray(clipped, dtype=bool)
-    hits = np.nonzero(clipped)[0]
-    result = {"clip_cycles": int(clipped.sum()), "last_clip_cycle": int(hits[-1]) + 1 if hits.size else 0}
+    result = clip_summary(clipped)
     worst = result["last_clip_cycle"]
     for name, (p, n) in states.items():
         cycles = common_settle((np.asarray(p, dtype=float) + np.asarray(n, dtype=float)) / 2)
@@ -75,11 +74,6 @@ def verdict(result, available):
     elif abs(result["density"] - DENSITY) > DENSITY_BAND:
         failures.append(f"density {result['density']:.4f} after the recovery is off {DENSITY}")
     return failures
-
-
-def phase_ends(table, vdd, phase, first, last):
-    windows = phase_windows(table["time"], table[phase], vdd, cycle_start(first), cycle_start(last + 1))
-    return [fall for _, fall in windows]
 
 
 def vtop_figures(table, vdd, stalls, settled, disturbed):
