@@ -42,7 +42,7 @@ covering part is not built yet, the entry says so and the item stands in ``signo
    * - R4
      - A 12.8 kHz clock can't time the transfers with a delay chain.
      - Blocks density
-     - Self-timed sequence from done1 and done2, with fixed 250 ns presets from RC delays and a
+     - Self-timed sequence from done1 and done2, with fixed presets from RC delays (about 320 ns at tt since R22) and a
        stall timer from the bias current.
      - ``dc`` prints done1_us and done2_us (limits 11 us and 27 us at ss).
    * - R5
