@@ -38,6 +38,10 @@ module addsepd_model (
     real ramp1_slope = 0.0, ramp2_slope = 0.0;
     real preset_level = 1.0e3;
 
+    // Common-mode loops. Each cycle takes this share of a branch pair's common mode out, as
+    // the integrating CMFB does; the ideal loop has none to take out.
+    real cm_gain1 = 0.0, cm_gain2 = 0.0;
+
     // quantizer
     real quantizer_offset = 0.0;
     real quantizer_hysteresis = 0.0;
@@ -107,6 +111,8 @@ module addsepd_model (
             "ramp1_slope": ramp1_slope = value;
             "ramp2_slope": ramp2_slope = value;
             "preset_level": preset_level = value;
+            "cm_gain1": cm_gain1 = value;
+            "cm_gain2": cm_gain2 = value;
             "quantizer_offset": quantizer_offset = value;
             "quantizer_hysteresis": quantizer_hysteresis = value;
             "noise_rms": noise_rms = value;
@@ -176,11 +182,18 @@ module addsepd_model (
         end
     end
 
-    // phase 2: the n branch, with the inn that C1 held at this edge
+    // phase 2: the n branch, with the inn that C1 held at this edge, then the common-mode loops
     always @(negedge clk) begin
+        real common;
         if (rst_n) begin
             first_transfer(x1_n, inn - vcm, history[3], g1u_n, g1v_n, z1_n, leak1_n, 1'b1);
             second_transfer(x2_n, x1_n, history[1], g2u_n, g2v_n, z2_n, leak2_n, 1'b1);
+            common = 0.5 * (x1_p + x1_n);
+            x1_p = x1_p - cm_gain1 * common;
+            x1_n = x1_n - cm_gain1 * common;
+            common = 0.5 * (x2_p + x2_n);
+            x2_p = x2_p - cm_gain2 * common;
+            x2_n = x2_n - cm_gain2 * common;
         end
     end
 

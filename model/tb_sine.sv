@@ -12,6 +12,7 @@ module tb_sine;
     addsepd_model dut (.clk(clk), .rst_n(rst_n), .inp(inp), .inn(inn), .dout(dout));
 
     real differential = 0.0;   // peak, V
+    real offset = 0.0;         // differential DC, V
     real common = 0.0;         // peak of a common-mode sine, V
     real frequency = 30.0;     // Hz
     real vcm = 0.9;
@@ -27,6 +28,7 @@ module tb_sine;
         integer file, cycle;
         real now;
         void'($value$plusargs("differential=%f", differential));
+        void'($value$plusargs("offset=%f", offset));
         void'($value$plusargs("common=%f", common));
         void'($value$plusargs("frequency=%f", frequency));
         void'($value$plusargs("settle=%d", settle));
@@ -48,11 +50,11 @@ module tb_sine;
         for (cycle = 0; cycle < settle + cycles; cycle++) begin
             // each branch is read at its own edge, half a cycle apart
             now = cycle * PERIOD_NS * 1.0e-9;
-            inp = vcm + 0.5 * differential * sine_at(now) + common * sine_at(now);
+            inp = vcm + 0.5 * (offset + differential * sine_at(now)) + common * sine_at(now);
             clk = 1'b1;
             #(PERIOD_NS / 2);
             now = now + 0.5 * PERIOD_NS * 1.0e-9;
-            inn = vcm - 0.5 * differential * sine_at(now) + common * sine_at(now);
+            inn = vcm - 0.5 * (offset + differential * sine_at(now)) + common * sine_at(now);
             clk = 1'b0;
             #(PERIOD_NS / 2);
             if (cycle >= settle) $fwrite(file, "%0d", dout);
