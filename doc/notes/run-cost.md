@@ -82,3 +82,21 @@ bypass=1 was not tried in this round.
 In the CI run of 2026-12-23 the seven dc runs gave 3,151 to 3,335 accepted timepoints a cycle
 (3,300 at tt, 3,312 at ss, 3,151 at ff) at 7.8 to 8.3 ms each, and the whole of `.ci/run` took
 92.5 minutes on eight cores, against the 40 minutes this round aimed at.
+
+## Third round: the solver and device bypass
+
+ngspice here picks the Sparse 1.3 solver unless told otherwise, and evaluates every device at
+every iteration. The [spice] options now add `klu bypass=1`. On a 5-cycle copy of the dc deck at
+tt (two runs sharing the machine, `build/cost/` decks, not kept) the same 14,470 accepted
+timepoints took 86.8 s as before, 66.1 s with bypass alone, 73.6 s with KLU alone and 57.0 s
+with both, a 34 % cut in time with the timepoint count unchanged. Matrix load time fell from
+56.6 s to 36.1 s and factor time from 17.7 s to 11.0 s.
+
+Bypass skips a device whose terminal voltages moved less than the tolerances, so `make
+accuracy` was run again at ss with the new options. The transfer ends agreed with the
+reference within 0.25 mV (first integrator) and 0.18 mV (second), and the held states within
+0.28 and 0.50 mV, against limits of 4 and 9 mV (ACCURACY PASS). The reference deck sets bypass=0
+itself. The 12-cycle run took 37,412 accepted timepoints in 168 s.
+
+The timepoint count is untouched, so the target of 1,600 a cycle is still missed. The time a
+run takes falls by about a third.
