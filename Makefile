@@ -51,7 +51,7 @@ accuracy: $(VENV)/done
 # each block's shortest bench at the crossings of the ranges, outside CI; over an hour on two cores
 CROSSINGS := ss,ff_lowv_hot,ss_passives_low,ff_passives_high
 crossings: $(VENV)/done layout
-	signoff sim crossings/addsepd.toml startup bias zcd phasegen quantizer cmfb ctgain -j 2 --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim crossings/addsepd.toml startup bias zcd phasegen quantizer cmfb ctgain divider -j 2 --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # overload and common-mode recovery at ss, outside CI because the records are long
 # (about 90 and 20 minutes); make -j2 cmupset runs both upsets side by side

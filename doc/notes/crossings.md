@@ -16,7 +16,7 @@ benches/blocks/blocks.toml and signoff/addsepd.toml.
 
 Each block's shortest bench is run at all four: startup (bias lines with the modulator's loads),
 ctgain (first integrator, extracted), cmfb (second integrator and both common-mode loops) and the
-four block benches. `make crossings` runs the whole set with two ngspice runs at a time. The runs
+five block benches. `make crossings` runs the whole set with two ngspice runs at a time. The runs
 below were made one bench and corner at a time, each as
 
     signoff sim crossings/addsepd.toml BENCH --corner CORNER --samples 0 --out build/cross/BENCH-CORNER
@@ -178,6 +178,19 @@ errors at ss and ss_passives_low are the positive cases at a common mode of 0.6 
 case). With slow transistors at -20 C the input pair has no headroom below about 0.6 V. The held
 outputs of the dc runs stay above 0.66 V, and the 0.75 V cases decide correctly.
 
+### divider
+
+The testmux divider run (doc/notes/divider-ratio.md) takes about 2 s a corner. The figures below
+come from that note's corners and crossings runs, made after the end switches were widened
+(doc/notes/testmux-switches.md). Before that, the end switches took 0.396 % of the string at
+ss_passives_low.
+
+| Figure | Check | ss | ff_lowv_hot | ss_passives_low | ff_passives_high |
+| --- | --- | --- | --- | --- | --- |
+| end_switch_pct | at most 0.3 | 0.111 | 0.106 | 0.148 | 0.073 |
+| quarter_ratio | | 0.249723 | 0.249736 | 0.249630 | 0.249817 |
+| quarter_error_counts | | -0.142 | -0.135 | -0.190 | -0.094 |
+
 ## Not run
 
 - With the 320 ns preset, only the ss_passives_low runs marked above and the runs listed at the
@@ -185,8 +198,7 @@ outputs of the dc runs stay above 0.66 V, and the 0.75 V cases decide correctly.
   ff_passives_high). The other figures of this note come from the 250 ns preset, and
   `make crossings` repeats them all.
 - The tt corner and the specification's ff corner, which CI runs for startup, ctgain and cmfb,
-  and the block benches at tt and ff.
+  and the block benches other than divider at tt and ff.
 - The dc, noise, overload and cmupset benches at the crossings, and every mismatch sample.
 - `make crossings` as one command. Its benches and corners were run as listed above, and a check
   of its form (bias and zcd at ss and ff_lowv_hot with -j 1) gave the same figures.
-- The testmux divider at the slow-transistor, low-resistor crossing, which has no bench yet.
