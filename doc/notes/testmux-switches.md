@@ -29,8 +29,8 @@ with the testmux of commit 8c6a85b.
 Fix: the PMOS end switch goes to w=24 and the NMOS one to w=8, which gives 311 and 170 Ohm at
 ss_passives_low, so both ends take 0.148 % of the string, half the limit. Both quarter-scale
 switches get a PMOS half (lvt, w=0.42, l=0.35), driven by a new inverter on quarter_on, so they
-are transmission gates like the normal path. With these the settling error is below the
-0.1 uV resolution of the measure at every corner and crossing, and the ratio error at
+are transmission gates like the normal path. With these the quarter-scale settling error reads 0
+(under the 0.1 uV resolution of the measure) at every corner and crossing, and the ratio error at
 ss_passives_low is -0.148 % (-0.19 counts). The figures of the mended design are in
 doc/notes/divider-ratio.md.
 
