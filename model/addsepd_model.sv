@@ -39,8 +39,9 @@ module addsepd_model (
     real preset_level = 1.0e3;
 
     // Common-mode loops. Each cycle takes this share of a branch pair's common mode out, as
-    // the integrating CMFB does; the ideal loop has none to take out.
-    real cm_gain1 = 0.0, cm_gain2 = 0.0;
+    // the integrating CMFB does (0.6 a cycle by design). Without them the half-cycle skew of
+    // the two branches' samples would integrate without bound.
+    real cm_gain1 = 0.6, cm_gain2 = 0.6;
 
     // quantizer
     real quantizer_offset = 0.0;

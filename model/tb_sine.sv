@@ -20,13 +20,16 @@ module tb_sine;
     integer cycles = 262144;
     string path = "bits.txt";
 
+    // Each seed starts the sine at its own phase, so seeds differ even without circuit noise.
+    real start_phase = 0.0;
+
     function automatic real sine_at(input real seconds);
-        return $sin(6.283185307179586 * frequency * seconds);
+        return $sin(6.283185307179586 * frequency * seconds + start_phase);
     endfunction
 
     initial begin : run
-        integer file, cycle;
-        real now;
+        integer file, cycle, seed;
+        real now, golden;
         void'($value$plusargs("differential=%f", differential));
         void'($value$plusargs("offset=%f", offset));
         void'($value$plusargs("common=%f", common));
@@ -34,6 +37,10 @@ module tb_sine;
         void'($value$plusargs("settle=%d", settle));
         void'($value$plusargs("cycles=%d", cycles));
         void'($value$plusargs("out=%s", path));
+        if ($value$plusargs("seed=%d", seed)) begin
+            golden = 0.6180339887498949 * seed;
+            start_phase = 6.283185307179586 * (golden - $floor(golden));
+        end
         file = $fopen(path, "w");
         if (file == 0) $fatal(1, "tb_sine: can't open %s", path);
 
