@@ -62,8 +62,8 @@ Overload, common-mode upsets and the crossings of the ranges are run outside CI
 (`make overload`, `make cmupset`, `make crossings`). At ss a 1.0 V differential step recovers
 5 cycles after the input returns, and a 0.9 V upset of either common mode settles within 16
 cycles (doc/notes/overload-recovery.md). Every row holds at the crossings
-(doc/notes/crossings.md). Rows that need parts not built yet (the model, the test controller
-and its flow) are listed in `signoff/pending` with their reasons.
+(doc/notes/crossings.md). Rows that need parts not built yet (the model's runs and the
+test-count bench) are listed in `signoff/pending` with their reasons.
 
 ## How it works
 
@@ -150,7 +150,100 @@ on-resistance at ss and off-leakage at ff). `make sizing` reruns them.
 | vcm | analog input | 0.9 V |
 | vrefp, vrefn | analog input | 1.35 V and 0.45 V |
 | dout | output | one bit a cycle, changes on the rising edge of clk |
-| test_en, test_sel | input | production test mode (not used yet, tie low) |
+| test_en, test_sel | input | production test mode, zero input (0) or quarter scale (1), tie low in normal operation |
+| test_sdo, test_done | output | production test count, MSB first, and its valid flag (from the test controller) |
+
+## Production test controller
+
+The test controller (`rtl/test_ctrl.sv`) lets a tester check offset and gain without an
+analyser. It runs on the modulator clock and owns the modulator's reset. When test_en rises, or
+test_sel changes while test_en is high, it resets the modulator for two cycles, lets it settle
+for 32 cycles, counts the ones of dout over exactly 1024 cycles and shifts the 11-bit count out
+on test_sdo. The test input itself is selected by testmux straight from the pins, so the
+controller only has to restart when they change. With test_en low the controller is idle and
+mod_rst_n follows rst_n.
+
+| Port | Direction | Description | Edge |
+| --- | --- | --- | --- |
+| clk | input | modulator clock, 12.8 kHz, high is phase 1 | both |
+| rst_n | input | chip reset, clears the controller and the modulator at once | asynchronous, released in phase 2 |
+| test_en | input | high runs the test, a rise restarts it | sampled on the rising edge through two flip-flops |
+| test_sel | input | zero input (0) or quarter scale (1), a change with test_en high restarts the test | sampled on the rising edge through two flip-flops |
+| dout | input | modulator output | sampled on the falling edge, half a cycle after it changes |
+| mod_rst_n | output | to the modulator's rst_n, low while rst_n is low and for two cycles at each restart | changes on the falling edge |
+| test_sdo | output | the count, MSB first, low outside the frame | changes on the rising edge |
+| test_done | output | high during exactly the 11 bits of the frame | changes on the rising edge |
+
+mod_rst_n moves on the falling edge so that the modulator leaves reset in phase 2, clear of the
+phase 1 edge that clocks its own flip-flops, much as the transistor benches release rst_n.
+
+### Test sequence
+
+Cycle n starts at rising edge n, and edge 0 is the first rising edge that samples the new level
+of test_en or test_sel. After a chip reset with test_en high, edge 0 is the first rising edge
+after rst_n is released, so a tester can also hold test_en high through reset.
+
+| Cycles | What happens |
+| --- | --- |
+| 0 and 1 | the new level passes the synchroniser, and the previous test (if any) carries on |
+| 2 | the controller restarts, and mod_rst_n falls at the falling edge of cycle 2 |
+| 3 and 4 | the modulator is held in reset over rising edges 3 and 4, and mod_rst_n rises at the falling edge of cycle 4 |
+| 5 to 36 | modulator cycles 1 to 32, which settle and are not counted |
+| 37 to 1060 | modulator cycles 33 to 1056, whose dout is sampled at each falling edge and counted |
+| 1062 to 1072 | test_done is high and test_sdo carries bit 10 in cycle 1062 down to bit 0 in cycle 1072 |
+| from 1073 | test_done and test_sdo stay low until the next restart |
+
+A whole test takes 1073 cycles (83.8 ms). A restart in mid-count or mid-frame drops the old
+count, and its frame is never finished. Taking test_en low stops the test in cycle 2 in the same
+way, and the modulator then runs on in normal mode without a reset.
+
+### Reading the frame
+
+The tester takes test_sdo at each falling edge of clk while test_done is high, MSB first, and
+must see exactly 11 bits. For example, a count of 640 reads 01010000000 and 513 reads
+01000000001. The specification expects 512 ± 6 with test_sel low and 640 ± 6 with it high.
+
+### Verification
+
+`benches/logic.py` is the `logic` bench. It compiles with Icarus (`iverilog -g2012`) and runs
+two testbenches around the real-number model, testmux_model and the controller. The
+self-checking bench (`benches/logic/tb_test_ctrl.sv`) keeps its own timeline of every pin change
+and checks mod_rst_n, test_done and test_sdo in the middle of every phase. It counts the ones of
+dout itself over the window above and compares the frame with that count bit by bit. It covers
+zero input, quarter scale, a restart by test_en in mid-count, a test_sel change in mid-count and
+in mid-frame, a chip reset in mid-count and test_sel changes with test_en low. The reset bench
+(`benches/logic/tb_test_ctrl_reset.sv`) starts with a reset that comes and goes while the clock
+is stopped, then runs a whole test, a restart and a second reset, and counts every unknown output
+at four points a cycle. It runs on the RTL and on a generic Yosys netlist of the controller,
+because RTL simulation takes an unknown condition as false and can hide a register without a
+reset.
+
+`flow/run.py` is the `flow` bench. It copies `flow/config.mk`, `flow/constraint.sdc` and the RTL
+into the run folder and runs the stock OpenROAD flow there on one core, with CORNERS = slow fast
+(ss_100C_1v60 and ff_n40C_1v95, which bracket the specification's supply and temperature range)
+and a 5 % derate, early and late, in the SDC. Slack is then timed at each corner with only that
+corner's Liberty loaded, on the flow's extracted parasitics. The violation count is the detailed
+router's last DRC report plus the antenna check after routing. Run outside signoff,
+`python3 benches/logic.py` works in build/logic and `python3 flow/run.py` in build/flow.
+
+| Figure | Value | Run |
+| --- | --- | --- |
+| logic.failures | 0 of 55,545 checks | `signoff run signoff/addsepd.toml --only spec --items=logic_*` |
+| logic.reset_unknowns | 0 (10,327 checks on the RTL and 10,327 on the gate netlist) | same run |
+| Model counts in the bench (ideal model parameters) | 513 at zero input, 640 at quarter scale | same run |
+| flow.drc_violations | 0 (router and antenna) | `signoff run signoff/addsepd.toml --only spec --items=flow_*` |
+| flow.setup_slack_ns | 11,717.6 ns (slow), 11,718.3 ns at fast | same run |
+| flow.hold_slack_ns | 0.213 ns (fast), 0.692 ns at slow | same run |
+| Cells | 171 (35 flip-flops), 1,923 um2 in an 80 um x 80 um die | same run |
+| Wall time | logic 2 s, flow 106 s | the two runs above |
+
+The worst setup path runs from rst_n through one gate to mod_rst_n, between the SDC's input
+budget (a quarter period after the falling edge) and its output budget (10 % of the period), so
+the large figure only reflects the slow clock. The bench also holds the ideal model's counts
+within the specification's ± 6, which shows that test_sel reaches the test input. The planted
+fault `tests/faults/count_window_1023.patch` closes the count one cycle early. It was caught by
+logic_bench with 69 failed checks in signoff's faults check, run on a copy of
+signoff/addsepd.toml without the transistor benches (116 s).
 
 ## Getting started
 
@@ -249,9 +342,11 @@ a simulation of the clocked circuit.
 | Folder | Contents |
 | --- | --- |
 | spice | one block a file |
-| benches | the signoff benches; benches/blocks holds block benches used while sizing |
+| benches | the signoff benches; benches/blocks holds block benches used while sizing and benches/logic the controller's testbenches |
 | measure | Python that turns bench output into figures, with tests in tests/ |
 | sizing | gm/ID tables and sizing scripts |
 | layout | the gdstk script of the first integrator |
+| rtl | the production test controller |
+| flow | the OpenROAD flow script of the test controller |
 | signoff | configuration, the locked limits and the pending list |
 | doc | design review table, design notes, datasheet |

@@ -40,7 +40,7 @@ and the other blocks as schematics. The offset is from `signoff sim signoff/adds
 --corner tt --samples 8` and the overload recovery from `make overload`, both made before the vbn
 shield and the longer preset. The noise figure is an estimate of circuit noise alone (ZCD noise from
 .noise plus kT/C), without quantization noise. SNDR, SFDR and the production-test counts need
-the real-number model and the test controller, which are not built yet.
+the model's runs, which are not built yet. The test controller's sequence is in the README.
 
 ## Pins
 
@@ -52,7 +52,8 @@ the real-number model and the test controller, which are not built yet.
 | inp, inn | analog input | differential input; each is sampled on 1.5 pF through a switch of up to 50 kOhm |
 | vcm, vrefp, vrefn | analog input | each switches a 1.5 pF capacitor twice a cycle |
 | dout | output | one bit a cycle, valid from a few ns after the rising clock edge; it is the decision of the cycle before |
-| test_en, test_sel | input | production test (tie low; the test controller is not built yet) |
+| test_en, test_sel | input | production test, zero input (0) or quarter scale (1); tie low in normal operation |
+| test_sdo, test_done | output | production test count, 11 bits MSB first, read on the falling edge while test_done is high |
 
 ## Notes for use
 
