@@ -2,6 +2,7 @@
 .include ../spice/bias.spice
 .include ../spice/phasegen.spice
 .include ../spice/integrator1.spice
+.include ../spice/islandref.spice
 
 .param tclk=78.125u
 .param trel={2*tclk-tclk/4}
@@ -43,19 +44,8 @@ by1b y1b_s 0 v={vdd}-v(y1_s)
 ry1b y1b_s y1_b 1k
 cy1b y1_b 0 10f
 
-* island level divider, as in the top level
-xrt1 vcm vtm 0 sky130_fd_pr__res_high_po w=0.35 l=250
-xrt2 vtm vtop 0 sky130_fd_pr__res_high_po w=0.35 l=250
-xrb1 vtop vbm1 0 sky130_fd_pr__res_high_po w=0.35 l=250
-xrb2 vbm1 vbm2 0 sky130_fd_pr__res_high_po w=0.35 l=250
-xrb3 vbm2 vbm3 0 sky130_fd_pr__res_high_po w=0.35 l=250
-xrb4 vbm3 vbm4 0 sky130_fd_pr__res_high_po w=0.35 l=250
-xrb5 vbm4 vbm5 0 sky130_fd_pr__res_high_po w=0.35 l=250
-xrb6 vbm5 vbm6 0 sky130_fd_pr__res_high_po w=0.35 l=250
-xrb7 vbm6 vbm7 0 sky130_fd_pr__res_high_po w=0.35 l=250
-xrb8 vbm7 vbm8 0 sky130_fd_pr__res_high_po w=0.35 l=250
-xrb9 vbm8 vrefn 0 sky130_fd_pr__res_high_po w=0.35 l=250
-xdvtop vtop 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* island level, as in the top level
+xisland vcm vrefn vtop 0 islandref
 
 * no second integrator: its ZCD reads below, so each of its transfers ends at once
 vzcd2 zcd2 0 0
@@ -75,8 +65,9 @@ cdout dout 0 10f
 
 .save v(ph1) v(ph2) v(tr1) v(vo1) v(xint1.vx1) v(xint1.vt1) v(refp1_b) v(inp) v(inn) v(vcm)
 * At the project's reltol of 1e-4 each transfer's end scatters by about 0.7 mV, which is 1 % of
-* the 56 mV a step adds, so this bench resolves the trips more finely.
-.option reltol=1e-5
+* the 56 mV a step adds, so this bench resolves the trips more finely, and evaluates every device
+* at every step.
+.option reltol=1e-5 bypass=0
 .tran 0.5u {21*tclk+2u}
 
 .control

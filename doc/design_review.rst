@@ -244,3 +244,20 @@ unless the entry says otherwise.
        second transfer in the second-integrator upset left one sample 45 mV off (about 11 mV on
        vo1), and the loop still settled in 14 cycles.
      - ``make cmupset`` records (doc/notes/vtop-after-stall.md).
+   * - R27
+     - C3's bottom plate rides vo1 through the first preset and ramp while its top plate sits on
+       vtop, a 380 kOhm node. vtop was still moving when C3 sampled, by an amount that followed
+       vo1 (slope about 0.21), so the second integrator's input gain fitted 0.31 and 0.40
+       against 0.5 at tt. The ctgain bench's stand-in for C3 sits on vcm and could not show it.
+     - Costs SNDR; the loop's b2 was off by a third
+     - The vtop divider becomes its own cell (spice/islandref.spice) with 23 kOhm units, 38 kOhm
+       at vtop, drawing 1.8 uA from vcm into vrefn. The ramp current's offset then settles
+       within each ramp. A review of the change found one minor fault: its time constants
+       counted only the 2 pF decoupling, while C3 and Cd2 sit on the node too (about 4.6 pF,
+       so 0.18 us at tt). It asked for the block run at ss, where the time constant is longest,
+       and noted the preset's kick on vtop and C1's switch-over at done1, which could still
+       move C3's sample.
+     - The model's block run (measure/transfers.py) at tt and ss with the new divider: input
+       gains 0.502 and 0.496 (tt), 0.505 and 0.500 (ss), DAC gains 0.372 to 0.374, residuals
+       under 0.8 mV rms, so neither the kick nor the switch-over leaves a gain error
+       (doc/notes/vtop-c3-coupling.md). The model bench prints both gains at every corner.

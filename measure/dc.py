@@ -2,9 +2,11 @@
 
 import os
 import re
+from pathlib import Path
 
 import numpy as np
 
+from measure import modelparams, modelrun
 from measure.cycles import PERIOD, cycle_start, held_after_transfer, phase_windows, transfer_ends
 from measure.devices import count_mosfets, read_deck
 from measure.report import print_figures, run
@@ -12,6 +14,7 @@ from measure.waves import mean_over, read_table, sample
 
 CYCLES = 160
 MEASURED = (33, 160)
+INPUT = 0.45
 REFERENCE_PINS = {"vcm": "vvcm", "vrefp": "vrfp", "vrefn": "vrfn"}
 COLUMNS = ["v(dout)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.tr1)", "v(xdut.tr2)",
            "v(xdut.vo1)", "v(xdut.vo2)", "i(vsup)"] + [
@@ -76,6 +79,22 @@ def run_cost(log_text, cycles):
     return {"points_per_cycle": points / cycles, "ms_per_point": seconds / points * 1e3}
 
 
+def agreement(folder, transistor_bits, vdd):
+    """The model over the same cycles, with parameters from block runs of this run's corner and sample."""
+    work = Path(folder) / "model"
+    figures = modelparams.block_runs(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                     float(os.environ["SIGNOFF_TEMP"]))
+    parameters = work / "model.params"
+    modelparams.write_parameters(parameters, modelparams.model_parameters(figures, vdd))
+    model_bits = modelrun.dc_bits(work, parameters, INPUT, CYCLES)
+    first, last = MEASURED
+    model = float(model_bits[first - 1:last].mean())
+    transistors = float(transistor_bits[first - 1:last].mean())
+    return {"model_density": model, "density_error": abs(model - transistors),
+            "model_offset_mv": 1e3 * (figures["drift1_p"] - figures["drift1_n"])
+            / (0.5 * (figures["g1u_p"] + figures["g1u_n"]))}
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -89,6 +108,7 @@ def main():
         result.update(run_cost(handle.read(), CYCLES + 2))
     result["mosfets"] = count_mosfets(read_deck(os.path.join(folder, "run.sp")))
     print_figures(result)
+    print_figures(agreement(folder, stream, vdd))
 
 
 if __name__ == "__main__":

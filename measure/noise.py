@@ -1,6 +1,7 @@
 """Input-referred circuit noise from the ZCD .noise run and the sampling capacitors."""
 
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -138,4 +139,70 @@ def estimate(frequency, output, input_referred, temp_celsius):
     result = {"noise_uv": math.sqrt(sum(parts.values())) * 1e6}
     result.update({f"noise_{name}_uv": math.sqrt(power) * 1e6 for name, power in parts.items()})
     result["zcd"] = zcd
+    return result
+
+
+DECK = """* conveyor ZCD noise at its threshold
+.include {header}
+.include {netlist}
+.include {conveyor}
+.options sparse
+
+vdd vdd 0 {{vdd}}
+
+* the modulator's own bias block, timer held in reset
+xbias vdd 0 vbn vbnc vbp tmr_rst timeout bias
+vtmr tmr_rst 0 0
+
+* island and threshold at 0.8 V, where the common-mode loop holds them, loads as in the first integrator
+* vo is held where a ramp ends, so the sink stays in saturation for the operating point.
+vx vx 0 dc 0.8 ac 1
+vt vt 0 0.8
+cint vx vo 6p
+cc1 vx c1b 1.5p
+vc1b c1b 0 0.45
+cload vo vcmo 1.5p
+vcmo vcmo 0 0.9
+vo vo 0 0.6
+vpre pre_b 0 {{vdd}}
+vramp ramp 0 {{vdd}}
+czout zout 0 3f
+
+xdut vdd 0 vx vt vo zout pre_b ramp vbn vbnc conveyor units=10
+
+.control
+set num_threads=1
+op
+print v(xdut.xzcd.n1) v(xdut.xzcd.n2) v(xdut.xzcd.tail) > {operating}
+noise v(xdut.xzcd.n1) vx dec 20 1 1g
+setplot noise1
+wrdata {spectra} onoise_spectrum inoise_spectrum
+.endc
+.end
+"""
+
+
+def run_estimate(work, header, netlist, conveyor, temp_celsius):
+    """Run the ZCD .noise deck in work and return the estimate; a failed run or a ZCD off its threshold raises."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    spectra = work / "noise_spectra.txt"
+    operating = work / "noise_op.txt"
+    for stale in (spectra, operating):
+        stale.unlink(missing_ok=True)
+    deck = work / "noise.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, conveyor=conveyor,
+                                spectra=spectra, operating=operating))
+
+    log = work / "noise.log"
+    with log.open("w") as handle:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+    if run.returncode:
+        raise NoiseFileError(f"ngspice failed with exit code {run.returncode}, see {log}")
+
+    frequency, output, input_referred = read_spectra(spectra)
+    result = estimate(frequency, output, input_referred, temp_celsius)
+    if result["zcd"]["dc_gain"] < 10:
+        raise NoiseFileError(f"the ZCD first stage has a DC gain of {result['zcd']['dc_gain']:.2f}, "
+                             "so it is not biased at its threshold")
     return result

@@ -5,6 +5,7 @@
 .include integrator1.spice
 .include integrator2.spice
 .include quantizer.spice
+.include islandref.spice
 
 .subckt addsepd vdd vss clk rst_n inp inn vcm vrefp vrefn dout test_en test_sel
 
@@ -27,22 +28,7 @@ xint2 vdd vss vcm vtop vo1 vrefp vrefn vo2 zcd2 vbn vbnc
 xquant vdd vss vo2 ph1 ph1_b ph2 ph2_b ph2_b y1 y1_b quantizer
 
 * island level
-* The top plates sample vtop, nine elevenths of the way from vrefn to vcm (0.82 V), so the
-* islands settle near 0.82 V. At ss the NMOS island switches stop passing the preset lift near
-* 1.05 V, and from vcm (0.9 V) that left too little room above the threshold. Much lower and
-* the ZCD's input pair runs short of tail headroom at ss.
-xrt1 vcm vtm vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 232 kOhm unit, a 2:9 divider draws 0.18 uA from the references
-xrt2 vtm vtop vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
-xrb1 vtop vbm1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
-xrb2 vbm1 vbm2 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
-xrb3 vbm2 vbm3 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
-xrb4 vbm3 vbm4 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
-xrb5 vbm4 vbm5 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
-xrb6 vbm5 vbm6 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
-xrb7 vbm6 vbm7 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
-xrb8 vbm7 vbm8 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
-xrb9 vbm8 vrefn vss sky130_fd_pr__res_high_po w=0.35 l=250 $ unit
-xdvtop vtop vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF holds vtop while the top plates sample
+xisland vcm vrefn vtop vss islandref
 
 * bias line decoupling, so switching transients of the ramp sinks don't move the shared gates
 xdvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
