@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs at this corner, the model's parameters, SNDR, overload and common-mode rejection."""
 
+import json
 import os
 import sys
 from pathlib import Path
@@ -45,6 +46,11 @@ def main():
     print("# common-mode rejection, fitted model")
     for row in rejection:
         print(f"#   {row['frequency_hz']:8.4f} Hz {row['rejection_db']:7.2f} dB")
+
+    # for the datasheet's plots
+    summary = {"corner": os.environ["SIGNOFF_CORNER"], "ideal": ideal["rows"], "fitted": fitted["rows"],
+               "peak_dbfs": fitted["sndr_peak_dbfs"], "rejection": rejection}
+    (work / "model_summary.json").write_text(json.dumps(summary, indent=1, default=float))
 
     print_figures({
         "sndr_peak_db": fitted["sndr_peak_db"],

@@ -63,7 +63,13 @@ def branch_figures(cycles, sampled, level, threshold, state, reference, step):
     change = np.diff(state)[keep] - RATIO * (threshold[1:][keep] - reference)
     applied, used = sampled[1:][keep], level[1:][keep]
 
+    # The input without a step sits on the bench's source level, which is not exactly the vcm
+    # pin's (vcm carries the island divider's current), so steps are taken from that level and
+    # what is left over belongs to the zero-input transfer.
     quiet = np.abs(applied) < 0.1 * step
+    if quiet.sum() < LEAST_TRANSFERS:
+        raise ValueError(f"only {quiet.sum()} transfers without input to fit")
+    applied = applied - np.mean(applied[quiet])
     dac_gain, drift, leak = fit_zero_input(before[quiet], change[quiet], used[quiet])
     residual = change - (-dac_gain * used + drift - leak * before)
 

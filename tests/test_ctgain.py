@@ -261,3 +261,15 @@ def test_synthetic_record_cut_short_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(ValueError):
         ctgain.main()
+
+
+
+def test_steps_count_from_the_zero_input_level():
+    # the bench's zero input sits 1.6 mV off the vcm pin on both branches
+    shifted = {}
+    for name, (cycles, sampled, level, threshold, state) in both(0.25, 0.25).items():
+        shifted[name] = (cycles, sampled + 1.6e-3, level, threshold, state + 0.25 * 1.6e-3 * np.arange(1, cycles.size + 1))
+    result = ctgain.figures(shifted)
+    assert result["gain_p_pos"] == pytest.approx(0.25, abs=1e-6)
+    assert result["gain_p_neg"] == pytest.approx(0.25, abs=1e-6)
+    assert result["gain_error_pct"] == pytest.approx(0.0, abs=1e-3)

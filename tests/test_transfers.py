@@ -117,3 +117,12 @@ def test_vdd_comes_from_the_header(tmp_path):
     header.write_text(".temp 27\n")
     with pytest.raises(ValueError):
         modelparams.vdd_of(header)
+
+
+def test_noise_header_drops_mismatch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n.param vdd=1.8\n")
+    nominal = modelparams.nominal_header(header, tmp_path)
+    assert ".param MC_MM_SWITCH=0" in nominal.read_text()
+    header.write_text(".param MC_MM_SWITCH=0\n.param vdd=1.8\n")
+    assert modelparams.nominal_header(header, tmp_path) == header

@@ -13,8 +13,9 @@ READ_AFTER = 300e-9
 # threshold sweeps: upward from a zero (previous decision 0) and downward from a one
 SWEEPS = [("up", 0.9, -4e-3, 0.25e-3, 33), ("down", 0.9, 4e-3, -0.25e-3, 33),
           ("lo", 0.7, -6e-3, 0.5e-3, 25), ("hi", 1.5, -6e-3, 0.5e-3, 25)]
-# the model's short run: offset and hysteresis at 0.9 V in 0.5 mV steps
-SHORT_SWEEPS = [("up", 0.9, -4e-3, 0.5e-3, 17), ("down", 0.9, 4e-3, -0.5e-3, 17)]
+# The model's short run: offset and hysteresis at 0.9 V in 3 mV steps. Under mismatch the
+# offset reached 16.5 mV, so the sweeps span 48 mV each way.
+SHORT_SWEEPS = [("up", 0.9, -48e-3, 3e-3, 33), ("down", 0.9, 48e-3, -3e-3, 33)]
 
 
 def timed_cases():
