@@ -20,8 +20,18 @@ dc: $(VENV)/done
 	signoff sim $(CONFIG) dc --corner tt
 
 # the project's test command, also run by CI; the pending list is printed whatever the verdict
+# The drawn blocks' configurations are short and run on one core beside the main one, whose
+# seven whole-modulator runs set the wall time.
+JOBS := $(shell n=$$(nproc); echo $$(( n > 2 ? n - 1 : 1 )))
+SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 check: unit layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		signoff run $$config -j 1 > build/$$(basename $$config .toml).check.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	for pid in $$pids; do wait $$pid || status=$$?; done; \
+	for config in $(SIDE_CONFIGS); do cat build/$$(basename $$config .toml).check.log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 unit: $(VENV)/done

@@ -41,7 +41,7 @@ def main():
     for row_ideal, row_fitted in zip(ideal["rows"], fitted["rows"]):
         print(f"# {row_ideal['dbfs']:6.2f} {row_ideal['sndr_db']:7.2f} {row_fitted['sndr_db']:7.2f}")
 
-    step = sweep.overload(sweep.build(work / "model", "tb_step"), work / "step", params=parameters)
+    step = sweep.overload(binary, work / "step", params=parameters)
     rejection = sweep.common_mode_rejection(binary, work / "common", params=parameters)
     print("# common-mode rejection, fitted model")
     for row in rejection:

@@ -168,8 +168,8 @@ def recovery_cycles(bits, start=STEP_START, length=STEP_LENGTH):
 
 
 def overload(binary, folder, params=None, seed=1):
-    bits = run_model(binary, Path(folder) / "step.txt", STEP_CYCLES, params, level=STEP_LEVEL,
-                     step=STEP_PEAK, start=STEP_START, length=STEP_LENGTH, seed=seed)
+    bits = run_model(binary, Path(folder) / "step.txt", STEP_CYCLES, params, offset=STEP_LEVEL,
+                     step=STEP_PEAK, start=STEP_START, length=STEP_LENGTH, settle=0, seed=seed)
     cycles, expected = recovery_cycles(bits)
     return {"overload_recovery_cycles": cycles, "overload_density": expected}
 
@@ -191,8 +191,7 @@ def main(arguments=None):
     folder = Path(options.out)
     started = time.monotonic()
 
-    if "sndr" in options.measure or "common-mode" in options.measure:
-        binary = build(folder)
+    binary = build(folder)
 
     if "sndr" in options.measure:
         result = sweep(binary, folder, options.params, seeds=tuple(range(1, options.seeds + 1)))
@@ -209,7 +208,7 @@ def main(arguments=None):
                                             if row["requested_hz"] == MAINS)})
 
     if "overload" in options.measure:
-        print_figures(overload(build(folder, "tb_step"), folder, options.params))
+        print_figures(overload(binary, folder, options.params))
 
     print(f"model runs took {time.monotonic() - started:.1f} s")
 

@@ -30,8 +30,8 @@ module addsepd_model (
     real z2_p = 0.0, z2_n = 0.0;
     real leak2_p = 0.0, leak2_n = 0.0;
 
-    // Conveyor output range. The top is the preset level less the overshoot of a ZCD that
-    // trips at once (its delay times the ramp's slope), the bottom is the ramp sink's floor.
+    // Conveyor output range: the preset level less the overshoot of a ZCD that trips at once
+    // (its delay times the ramp's slope), down to the ramp sink's floor.
     real vo1_cm = 0.9, vo2_cm = 0.9;
     real vo1_floor = -1.0e3, vo2_floor = -1.0e3;
     real zcd1_delay = 0.0, zcd2_delay = 0.0;
@@ -143,23 +143,29 @@ module addsepd_model (
         end
     end
 
-    // one transfer of each integrator in a branch's phase
+    // One transfer of a branch: x <- (1 - leak) x + gain_u u - gain_v v + zero, held inside the
+    // conveyor's range. The top is the preset level less a ZCD's overshoot, the bottom the floor.
+    task automatic transfer(inout real state, input real driven, input logic bit_value, input logic negative,
+                            input real gain_u, input real gain_v, input real zero, input real leak,
+                            input real floor_level, input real common_level, input real overshoot);
+        real v;
+        v = negative ? -level(bit_value) : level(bit_value);
+        state = (1.0 - leak) * state + gain_u * driven - gain_v * v + zero;
+        state = clip(state, floor_level - common_level, preset_level - overshoot - common_level);
+    endtask
+
     task automatic first_transfer(inout real state, input real sampled, input logic bit_value,
                                   input real gain_u, input real gain_v, input real zero, input real leak,
                                   input logic negative);
-        real v;
-        v = negative ? -level(bit_value) : level(bit_value);
-        state = (1.0 - leak) * state + gain_u * (sampled + noise_rms * gauss()) - gain_v * v + zero;
-        state = clip(state, vo1_floor - vo1_cm, preset_level - zcd1_delay * ramp1_slope - vo1_cm);
+        transfer(state, sampled + noise_rms * gauss(), bit_value, negative, gain_u, gain_v, zero, leak,
+                 vo1_floor, vo1_cm, zcd1_delay * ramp1_slope);
     endtask
 
     task automatic second_transfer(inout real state, input real first, input logic bit_value,
                                    input real gain_u, input real gain_v, input real zero, input real leak,
                                    input logic negative);
-        real v;
-        v = negative ? -level(bit_value) : level(bit_value);
-        state = (1.0 - leak) * state + gain_u * first - gain_v * v + zero;
-        state = clip(state, vo2_floor - vo2_cm, preset_level - zcd2_delay * ramp2_slope - vo2_cm);
+        transfer(state, first, bit_value, negative, gain_u, gain_v, zero, leak,
+                 vo2_floor, vo2_cm, zcd2_delay * ramp2_slope);
     endtask
 
     // Phase 1: the quantizer has decided on the fall of phase 2, the history shifts, and the

@@ -1,4 +1,4 @@
-// Sine into the model for the SNDR sweep: writes one character a cycle, dout after each phase 2
+// Sine, DC level or DC step into the model: writes one character a cycle, dout after each phase 2
 `timescale 1ns / 1ps
 module tb_sine;
 
@@ -13,6 +13,9 @@ module tb_sine;
 
     real differential = 0.0;   // peak, V
     real offset = 0.0;         // differential DC, V
+    real step = 0.0;           // differential DC in place of offset during the step, V
+    integer start = 0;         // first cycle of the step, counted from the first after reset
+    integer length = 0;
     real common = 0.0;         // peak of a common-mode sine, V
     real frequency = 30.0;     // Hz
     real vcm = 0.9;
@@ -29,9 +32,12 @@ module tb_sine;
 
     initial begin : run
         integer file, cycle, seed;
-        real now, golden;
+        real now, golden, level;
         void'($value$plusargs("differential=%f", differential));
         void'($value$plusargs("offset=%f", offset));
+        void'($value$plusargs("step=%f", step));
+        void'($value$plusargs("start=%d", start));
+        void'($value$plusargs("length=%d", length));
         void'($value$plusargs("common=%f", common));
         void'($value$plusargs("frequency=%f", frequency));
         void'($value$plusargs("settle=%d", settle));
@@ -57,11 +63,12 @@ module tb_sine;
         for (cycle = 0; cycle < settle + cycles; cycle++) begin
             // each branch is read at its own edge, half a cycle apart
             now = cycle * PERIOD_NS * 1.0e-9;
-            inp = vcm + 0.5 * (offset + differential * sine_at(now)) + common * sine_at(now);
+            level = (cycle >= start && cycle < start + length) ? step : offset;
+            inp = vcm + 0.5 * (level + differential * sine_at(now)) + common * sine_at(now);
             clk = 1'b1;
             #(PERIOD_NS / 2);
             now = now + 0.5 * PERIOD_NS * 1.0e-9;
-            inn = vcm - 0.5 * (offset + differential * sine_at(now)) + common * sine_at(now);
+            inn = vcm - 0.5 * (level + differential * sine_at(now)) + common * sine_at(now);
             clk = 1'b0;
             #(PERIOD_NS / 2);
             if (cycle >= settle) $fwrite(file, "%0d", dout);
