@@ -22,7 +22,7 @@ dc: $(VENV)/done
 # the project's test command, also run by CI; the pending list is printed whatever the verdict
 # The drawn blocks' configurations are short and run on one core beside the main one, whose
 # seven whole-modulator runs set the wall time.
-JOBS := $(shell n=$$(nproc); echo $$(( n > 2 ? n - 1 : 1 )))
+JOBS := $(shell nproc)
 SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 check: unit layout
 	@mkdir -p build; status=0; pids=""; \

@@ -21,7 +21,9 @@ covering part is not built yet, the entry says so and the item stands in ``signo
      - Blocks the SNDR row
      - The SNDR method is fixed before any result: 2^18 bits, 12 seeds with averaged noise
        power, a 4-term Blackman-Harris window, amplitudes from -3 to -1 dBFS in 0.25 dB steps.
-     - Not built yet: the model and its FFT measurement (pending ``model``).
+     - measure/spectrum.py with its tests on known sines (tests/test_spectrum.py); the model
+       bench prints the ideal loop's figure (ideal_sndr_peak_db) beside the fitted model's at
+       every corner (doc/notes/sndr-method.md).
    * - R2
      - A proportional CMFB leaves the per-cycle drift (overshoot times r) divided by its gain as
        a standing error, which pushes vo2 onto the ramp source's floor.
@@ -51,7 +53,9 @@ covering part is not built yet, the entry says so and the item stands in ``signo
      - Costs SNDR
      - Every capacitor leaves its island at done while vx sits at the threshold, and both
        plates of each integrating capacitor are switched, so the idle one floats untouched.
-     - ``ctgain`` prints held_pct (state kept over a branch swap, from a fit over the run).
+     - ``ctgain`` prints held_pct (state kept over a branch swap, from a fit over the run). The
+       model's block run fits each integrator's leak with both integrators and the quantizer
+       in place, and the model bench prints it at every corner.
    * - R6
      - The preset lifts vx well above vdd and a swap in overload pulls it below ground, so
        PMOS diffusions on the island would leak.
@@ -64,8 +68,10 @@ covering part is not built yet, the entry says so and the item stands in ``signo
      - A PMOS end switch of the test divider at ss reads 634.5 counts at quarter scale.
      - Blocks test_count_quarter
      - End switches of a few hundred ohms against a 400 kOhm string of eight 50 kOhm units.
-     - Not built yet: the test-count bench and the divider's crossing run (pending
-       ``testmux`` and the rows test_count_zero and test_count_quarter).
+     - The divider run (measure/divider.py) at tt, ss, ff, the crossings and 8 mismatch
+       samples: end switches 0.15 % of the string at ss_passives_low after they were widened
+       (doc/notes/divider-ratio.md, doc/notes/testmux-switches.md). The testcount bench takes
+       the ratio from that run at each sample (rows test_count_zero and test_count_quarter).
    * - R8
      - At 1.0 V differential the second ramp ends on the floor with the wrong sign, and a stalled
        first ramp takes the second integrator's turn.
@@ -73,8 +79,8 @@ covering part is not built yet, the entry says so and the item stands in ``signo
      - After its fixed preset each transfer checks the ZCD: below the threshold means done at
        once with vo at vdd. A timer from the bias current ends a stalled first ramp.
      - The 1.0 V step in and out and 0.9 V common-mode upsets of either integrator on the
-       transistors at ss (``make overload``, ``make cmupset``). The model run is not built yet
-       (pending ``overload``).
+       transistors at ss (``make overload``, ``make cmupset``), and the same step on the model
+       at every corner (model bench, overload_recovery_cycles).
    * - R9
      - kT/C was taken at room temperature and the budget did not say it leaves out
        quantization noise.
@@ -90,7 +96,8 @@ covering part is not built yet, the entry says so and the item stands in ``signo
      - Any rise of test_en or change of test_sel restarts the test: it resets the modulator,
        waits 32 cycles, counts ones over 1024 cycles and then shifts the 11-bit count out MSB
        first, with test_done high only while those bits are on test_sdo.
-     - Not built yet: the test controller and its self-checking bench (pending ``controller``).
+     - rtl/test_ctrl.sv with the self-checking and reset testbenches (rows logic_bench and
+       logic_reset) and the planted fault tests/faults/count_window_1023.patch.
    * - R11
      - A CMFB that integrates into a small common-mode capacitor on the island forms an undamped
        double integrator (the product of its poles is 1 at any gain).

@@ -79,10 +79,28 @@ def run_cost(log_text, cycles):
     return {"points_per_cycle": points / cycles, "ms_per_point": seconds / points * 1e3}
 
 
+def run_header(folder, work):
+    """The header of this run: the lines of its run.sp ahead of the cells.
+
+    signoff names a header file for a post script too but writes none for a deck bench, so the
+    header is taken from the deck that it ran, which carries the corner, the sample and its seed.
+    """
+    named = Path(os.environ.get("SIGNOFF_HEADER", ""))
+    if named.is_file():
+        return named
+    lines = Path(folder, "run.sp").read_text().splitlines()
+    if ".include cells.spice" not in lines:
+        raise ValueError(f"{folder}/run.sp has no .include cells.spice line to end its header")
+    path = Path(work) / "header.spice"
+    Path(work).mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines[1:lines.index(".include cells.spice")]) + "\n")
+    return path
+
+
 def agreement(folder, transistor_bits, vdd):
     """The model over the same cycles, with parameters from block runs of this run's corner and sample."""
     work = Path(folder) / "model"
-    figures = modelparams.block_runs(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+    figures = modelparams.block_runs(work, run_header(folder, work), os.environ["SIGNOFF_NETLIST"],
                                      float(os.environ["SIGNOFF_TEMP"]))
     parameters = work / "model.params"
     modelparams.write_parameters(parameters, modelparams.model_parameters(figures, vdd))

@@ -196,3 +196,13 @@ def test_run_cost_needs_both_lines():
         dc.run_cost("Accepted timepoints = 324000\n", 162)
     with pytest.raises(ValueError):
         dc.run_cost("Transient analysis time = 1620\n", 162)
+
+
+def test_run_header_comes_from_the_run_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    (tmp_path / "run.sp").write_text("* run at ss\n.option seed=3\n.param vdd=1.71\n.include cells.spice\nxdut a b c\n")
+    header = dc.run_header(tmp_path, tmp_path / "model")
+    assert header.read_text() == ".option seed=3\n.param vdd=1.71\n"
+    (tmp_path / "run.sp").write_text("* run at ss\n.param vdd=1.71\n")
+    with pytest.raises(ValueError):
+        dc.run_header(tmp_path, tmp_path / "other")

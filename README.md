@@ -88,9 +88,12 @@ vdd. A timer from the bias current ends a first transfer that stalls.
 
 Every capacitor joins an island only for its own transfer, and both plates of the integrating
 capacitors are switched, so the idle branch's charge floats untouched. The top plates of the
-sampling capacitors sample vtop (0.82 V, from a divider between vcm and vrefn), which sets where
-the islands rest. The NMOS island switches stop passing the preset lift near 1.05 V at ss, so the
-islands must rest well below that. The common mode of each integrator is held by its own loop: a
+sampling capacitors sample vtop (0.82 V, from the islandref divider between vcm and vrefn), which
+sets where the islands rest. The NMOS island switches stop passing the preset lift near 1.05 V at
+ss, so the islands must rest well below that. C3's bottom plate rides vo1 through the first
+preset and ramp while its top plate sits on vtop, so the divider is kept at 38 kOhm and its
+offset settles within each ramp (doc/notes/vtop-c3-coupling.md). It draws about 1.8 uA from vcm
+into vrefn. The common mode of each integrator is held by its own loop: a
 sense capacitor rides on vo during the transfer, dumps into a small OTA integrator, and a hold
 passes the result to the ZCD threshold once per cycle. The threshold step moves vo at once, which
 damps that loop, and it settles an upset of 0.3 to 0.4 V in six or seven cycles (cmfb at tt, ss and
@@ -98,6 +101,48 @@ ff).
 
 The common-mode rejection at low frequency is set by the half-cycle between the two branches'
 sampling instants, about 38 dB at 50 Hz.
+
+## Real-number model
+
+`model/addsepd_model.sv` runs the loop once a phase on per-branch states. A transfer of either
+integrator moves its branch's state by
+
+    x <- (1 - leak) x + gu u - gv v + z
+
+and holds it inside the conveyor's range, from the ramp sink's floor up to vdd less a ZCD's
+overshoot (its delay times the ramp's slope). u is the sampled input for the first integrator
+(plus a seeded noise sample) and the first integrator's new state for the second, v the branch's
+DAC level, and z the branch's share of the zero-input transfer. Each integrator's common-mode
+loop takes 0.6 of its pair's common mode out once a cycle. The quantizer compares the two held
+second-integrator states with its offset and hysteresis at the end of phase 2, and the DAC
+history and dout follow the phase generator's flip-flops (y(n-1) to the second integrator, y(n-3)
+to the first, dout carries y(n-2)). The p branch samples inp at the rising edge and the n branch
+inn at the falling edge, so the half-cycle skew of the two branches is in the model too. It runs
+in Verilator for the SNDR sweep and in Icarus with the test controller, and both give the same
+bits.
+
+The parameters come from short block runs at the corner and sample of the bench that uses them
+(`measure/modelparams.py`), never from another bench's results.
+
+| Parameter | Meaning | Block run |
+| --- | --- | --- |
+| g1u, g1v, leak1, z1 (each branch) | first integrator's input and DAC gains, state leak, zero-input step | both integrators in open loop from a bit pattern, 14 cycles (`measure/transfers.py`) |
+| g2u, g2v, leak2, z2 | the same for the second integrator | same run |
+| zcd1_delay, ramp1_slope, zcd2_delay, ramp2_slope | loop delay from the island's crossing to the ramp's stop, and the output slope there | same run |
+| vo1_cm, vo2_cm | common-mode level of the held outputs | same run |
+| vo1_floor, vo2_floor | output after a ramp that never trips, at the end of a phase | each conveyor alone, 40 us |
+| quantizer_offset, quantizer_hysteresis | threshold of two sweeps from either side, 3 mV steps | quantizer bench with two sweeps |
+| noise_rms | input-referred noise a branch and a transfer, white, that gives the noise estimate in band | the noise bench's estimate at the corner's temperature, without mismatch |
+
+Only the difference of the two branches' zero-input steps enters z, because the common-mode
+loops hold the common part. The block run's fits leave out transfers whose held output sits on a
+rail. The model bench (`benches/model.py`) makes these runs, then the SNDR sweep of the ideal
+loop and of the fitted model (measure/sweep.py and measure/spectrum.py, method in
+doc/notes/sndr-method.md), the 1.0 V overload step and the common-mode rejection. The dc bench's
+post script makes the same block runs and runs the model over the dc run's 160 cycles for
+`density_error`. The testcount bench adds the divider run of the testmux (measure/divider.py) and
+runs one whole production test of each kind with the controller in Icarus
+(`model/tb_testcount.sv`).
 
 ## Waveforms
 
@@ -129,13 +174,14 @@ The three plots are generated files, drawn by `doc/plots.py` from the dc and cmf
 | Quantizer | spice/quantizer.spice | a hold capacitor a branch, StrongARM latch, SR latch | 38 |
 | Bias | spice/bias.spice | constant-gm reference with res_high_po, start-up, cascode bias, stall timer | 36 |
 | Phase generator | spice/phasegen.spice | sky130_fd_sc_hd cells and RC delays: phases, sequencers, DAC history, output register | 257 |
-| Test input | spice/testmux.spice | normal path, zero and quarter-scale divider (held in normal mode) | 22 |
-| Top | spice/addsepd.spice | the modulator | 447 |
+| Test input | spice/testmux.spice | normal path, zero and quarter-scale divider (held in normal mode) | 26 |
+| Island level | spice/islandref.spice | res_high_po divider for vtop, 2 pF decoupling | 0 |
+| Top | spice/addsepd.spice | the modulator | 451 |
 
 The MOSFET counts include the standard cells' transistors and come from `measure/devices.py` on
 the schematic netlist of the startup run at tt (`--schematic`). The drawn first integrator splits
 its ZCD input pair and cascodes into halves, so its extracted netlist has 51 and the dc run
-counts 451. Sizes are derived by `sizing/gmid.py` (gm/ID tables from ngspice
+counts 455. Sizes are derived by `sizing/gmid.py` (gm/ID tables from ngspice
 sweeps), `sizing/conveyor.py` (ZCD and ramp sink) and `sizing/switches.py` (every switch, from
 on-resistance at ss and off-leakage at ff). `make sizing` reruns them.
 

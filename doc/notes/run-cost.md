@@ -100,3 +100,8 @@ itself. The 12-cycle run took 37,412 accepted timepoints in 168 s.
 
 The timepoint count is untouched, so the target of 1,600 a cycle is still missed. The time a
 run takes falls by about a third.
+
+About 29 % of the timepoints tried are rejected (5,900 of 20,400 on the 5-cycle copy). Raising
+the Newton limit of a time step (itl4 = 40 in place of 10) left every count unchanged, 14,783
+accepted and 6,001 rejected timepoints in 60 s against 59 s (build/cost/run3), so the rejections
+come from the truncation-error test that trtol = 1 tightens, not from Newton failures.
