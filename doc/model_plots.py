@@ -34,12 +34,12 @@ def spectrum_plot(folder, path):
     streams = [spectrum.read_bits(folder / "fitted" / f"sine_{dbfs:+.2f}_{seed}.txt", spectrum.LENGTH)
                for seed in sweep.SEEDS]
     power = np.mean([spectrum.power_spectrum(spectrum.levels(bits)) for bits in streams], axis=0)
-    frequency = np.arange(power.size) * spectrum.CLOCK_HZ / spectrum.LENGTH
+    frequency = np.arange(power.size) * spectrum.CLOCK / spectrum.LENGTH
     figure, axis = plt.subplots(figsize=(7, 3.2))
     keep = frequency > 0
     axis.semilogx(frequency[keep], 10 * np.log10(power[keep] + 1e-30), lw=0.5)
-    axis.axvspan(spectrum.BAND_HZ[0], spectrum.BAND_HZ[1], color="0.9", zorder=0)
-    axis.set_xlim(0.1, spectrum.CLOCK_HZ / 2)
+    axis.axvspan(spectrum.BAND[0], spectrum.BAND[1], color="0.9", zorder=0)
+    axis.set_xlim(0.1, spectrum.CLOCK / 2)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("power (dB of full scale)")
     row = next(row for row in result["fitted"] if abs(row["dbfs"] - dbfs) < 1e-9)
@@ -72,7 +72,7 @@ def rejection_plot(folder, path):
     figure, axis = plt.subplots(figsize=(7, 3.0))
     axis.semilogx(frequency, [row["rejection_db"] for row in rows], "o", label=f"model at {result['corner']}")
     smooth = np.logspace(math.log10(0.5), 2, 100)
-    skew = -20 * np.log10(2 * np.sin(np.pi * smooth / (2 * spectrum.CLOCK_HZ)))
+    skew = -20 * np.log10(2 * np.sin(np.pi * smooth / (2 * spectrum.CLOCK)))
     axis.semilogx(smooth, skew, lw=0.8, label="half-cycle sampling skew")
     axis.set_xlabel("common-mode frequency (Hz)")
     axis.set_ylabel("rejection (dB)")

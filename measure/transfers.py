@@ -48,10 +48,11 @@ rrfp rfp_s vrefp 1k
 vrfn rfn_s 0 0.45
 rrfn rfn_s vrefn 1k
 
-* The quantizer's bit comes from a pattern that keeps both integrators within about 0.3 V of
-* their common mode: 1100 without input, 1110 with the p branch high and 0101 with it low. It changes 50 ns into phase 1, where the quantizer's
-* own decision lands, so both branches of the second integrator take the same bit and the
-* DAC history flip-flops still load the previous one.
+* The quantizer's bit comes from a pattern that keeps both integrators off their rails (the
+* second within about 0.5 V of its common mode): 1100 without input, 1110 with the p branch
+* high and 0101 with it low. It changes 50 ns into phase 1, where the quantizer's own decision
+* lands, so both branches of the second integrator take the same bit and the DAC history
+* flip-flops still load the previous one.
 .func bitcycle() {{floor((time-2*tclk-50n)/tclk)}}
 .func mod4() {{bitcycle() - 4*floor(bitcycle()/4)}}
 by1 y1_s 0 v={{vdd*((time < plus)*(mod4() < 1.5) + (time >= plus)*(time < minus)*(mod4() < 2.5) + (time >= minus)*((mod4() > 0.5)*(mod4() < 1.5) + (mod4() > 2.5)))}}
@@ -103,7 +104,7 @@ def write_deck(folder, header, netlist):
 
 
 def run_deck(path):
-    """Run a deck in its own folder; a non-zero exit or a missing table raises."""
+    """Run a deck in its own folder; a non-zero exit raises, and a table it did not write fails its reader."""
     path = Path(path)
     log = path.with_suffix(".log")
     with log.open("w") as handle:
