@@ -37,8 +37,9 @@ within 0.06 dB.
 | 50.00 | 38.20 | 38.22 |
 | 100.00 | 32.14 | 32.20 |
 
-A fitted model should take the correction's gain and update delay from the CMFB block runs.
-The same copy of tb_sine took a start phase of 2 pi times the fractional part of 0.618 times the
-seed, which gives the ideal loop distinct seeds (doc/notes/sndr-method.md). Neither change is in
-model/ yet, so the committed model gives no common-mode figure, and `--measure common-mode`
-fails on it with the rejections it found.
+Both changes are now in model/: each integrator's loop takes 0.6 of its common mode out once a
+cycle (cm_gain1 and cm_gain2, the CMFB's designed gain, not a block-run figure), and tb_sine
+starts the sine at a phase set by the seed. The model bench prints cmrr_50hz_db at each corner,
+39.1, 39.1 and 38.7 dB at tt, ss and ff (build/run/model_tt and build/run/model_ssff). Below
+10 Hz the fitted model's rejection levels off near 51 dB, where the two branches' different input
+gains in the block run (0.2500 and 0.2489 at tt) turn common mode into differential.

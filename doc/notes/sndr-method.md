@@ -25,32 +25,30 @@ fitted parameters, and without it the loop is ideal.
 
 ## Ideal loop
 
-`python3 -m measure.sweep --out build/spectrum/ideal` (no parameter file) gave the figures below
-in 37 s of wall time on one core, build included.
+The sine starts at a phase set by the seed (2 pi times the fractional part of 0.618 times the
+seed), so the 12 seeds are 12 different streams even without circuit noise. The ideal loop
+(`python3 -m measure.sweep --out build/scratch/ideal`, no parameter file) gave the figures below
+in 39 s of wall time on one core, build included.
 
 | Amplitude (dBFS) | SNDR (dB) | SFDR (dBc) |
 | --- | --- | --- |
-| -3.00 | 66.33 | 68.45 |
-| -2.75 | 67.04 | 69.99 |
-| -2.50 | 67.74 | 71.17 |
-| -2.25 | 68.60 | 73.92 |
-| -2.00 | 69.76 | 80.29 |
-| -1.75 | 70.19 | 83.31 |
-| -1.50 | 68.58 | 73.03 |
-| -1.25 | 64.90 | 66.36 |
-| -1.00 | 61.03 | 61.62 |
+| -3.00 | 66.26 | 68.74 |
+| -2.75 | 67.01 | 69.82 |
+| -2.50 | 67.90 | 71.54 |
+| -2.25 | 68.84 | 74.42 |
+| -2.00 | 69.74 | 79.53 |
+| -1.75 | 70.14 | 83.78 |
+| -1.50 | 68.59 | 73.26 |
+| -1.25 | 65.20 | 66.73 |
+| -1.00 | 61.00 | 61.55 |
 
-The peak is 70.19 dB at -1.75 dBFS, and the SFDR there is 83.3 dBc with its largest group at
-94 Hz, in the shaped noise. Below the peak the largest group is the third harmonic (89.9 Hz, at
-68.5 dBc at -3 dBFS), and above it the loop overloads.
-
-Note that these figures come from one stream, not twelve. The model's seed drives only its noise
-source, and the ideal model has no noise, so all 12 seeds give identical bits and the average
-keeps the scatter of a single run. We checked the size of that scatter on a copy of the model
-that controls its common mode and starts the sine at a phase set by the seed (the copy and the
-reason for it are in doc/notes/model-common-mode.md). Over 36 phases the mean at -1.75 dBFS was
-70.26 dB, three sets of 12 gave 70.14, 70.41 and 70.23 dB, and single runs scattered by 0.50 dB
-rms. The figure of the committed model lies 0.07 dB below that mean.
+The peak is 70.14 dB at -1.75 dBFS with 83.8 dBc SFDR, its largest group at 90 Hz in the shaped
+noise. Below the peak the largest group is the third harmonic, and above it the loop overloads.
+Before the seeded phase all 12 seeds gave identical bits (70.19 dB from one stream). On a copy
+with the seeded phase, 36 phases gave a mean of 70.26 dB at -1.75 dBFS, three sets of 12 gave
+70.14, 70.41 and 70.23 dB, and single runs scattered by 0.50 dB rms, so the ideal loop's own
+margin over the 70 dB row is 0.1 to 0.4 dB. The model bench prints the ideal figure beside the
+fitted one at every corner.
 
 ## Common-mode rejection
 
@@ -62,9 +60,11 @@ modulator, and the command then fails. The datasheet figure is the one at 50 Hz.
 
 ## Overload step
 
-`--measure overload` builds model/tb_step.sv, which holds 0.45 V differential for 2048 cycles,
-steps to 1.0 V for 16 cycles (as in the transistor overload bench) and returns to 0.45 V for
+`--measure overload` runs model/tb_sine.sv at a DC level of 0.45 V differential for 2048 cycles,
+steps it to 1.0 V for 16 cycles (as in the transistor overload bench) and returns to 0.45 V for
 the rest of the 4096 cycles. The density to return to is that of the 1024 bits before the step.
 The recovery is the number of cycles after the step's end (the first being 0) from which every
 later 128-bit window lies within 0.02 of that density. The ideal model recovers in 20 cycles
-(`python3 -m measure.sweep --out build/spectrum/ideal --measure overload`).
+(`python3 -m measure.sweep --out build/scratch/ovl --measure overload`), and the fitted model in
+0 cycles at every corner (model bench), which means that the first 128-bit window after the step
+already lies within 0.02 of the density. The rule is coarse for a recovery that short.
