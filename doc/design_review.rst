@@ -267,4 +267,6 @@ unless the entry says otherwise.
      - The model's block run (measure/transfers.py) at tt and ss with the new divider: input
        gains 0.502 and 0.496 (tt), 0.505 and 0.500 (ss), DAC gains 0.372 to 0.374, residuals
        under 0.8 mV rms, so neither the kick nor the switch-over leaves a gain error
-       (doc/notes/vtop-c3-coupling.md). The model bench prints both gains at every corner.
+       (doc/notes/vtop-c3-coupling.md). The model bench prints both gains at every corner
+       (0.491 to 0.509 in the CI run of 2026-12-24), and every row held in that run, cm_settle
+       at 9, 8 and 9 cycles against 6 before.

@@ -105,3 +105,13 @@ About 29 % of the timepoints tried are rejected (5,900 of 20,400 on the 5-cycle 
 the Newton limit of a time step (itl4 = 40 in place of 10) left every count unchanged, 14,783
 accepted and 6,001 rejected timepoints in 60 s against 59 s (build/cost/run3), so the rejections
 come from the truncation-error test that trtol = 1 tightens, not from Newton failures.
+
+## CI after the third round
+
+In the CI run of 2026-12-24 (commit 1fe4f3e) the seven dc runs gave 3,116 to 3,325 accepted
+timepoints a cycle (3,267 at tt, 3,325 at ss) at 3.94 to 4.05 ms each, about 35 minutes of
+transient and 38 minutes with the post script's block runs and model. That run also carried the
+model, test-count, logic and flow benches and the two new faults, and the whole of `.ci/run` took
+52.5 minutes on eight cores (`make check` runs integrator1's configuration on one core beside
+the main one). The target of 1,600 timepoints a cycle, 15 minutes at ss and CI under 45 minutes
+are still missed, so the item stays in signoff/pending with these figures.

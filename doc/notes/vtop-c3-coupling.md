@@ -27,3 +27,9 @@ The same block run shows a leak of the first integrator's state of about 1.1 % (
 returning to track vo1 at done2, which moves the floating first-integrator output and, through
 the island's parasitic capacitance, part of C2's charge. It is not mended here; the model carries
 the measured leak, so its effect shows in the model's SNDR.
+
+In the CI run of 2026-12-24 with the new divider, the model bench's block runs fit the second
+integrator's input gain at 0.491 to 0.509 over the three corners. cm_settle rose from 6 cycles
+at every corner to 9, 8 and 9 at tt, ss and ff, set by the second integrator's loop (the first
+settles in 4 at tt), still within the 16 of the row. The cause of that slower settling was not
+looked into.
