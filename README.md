@@ -35,11 +35,11 @@ noise of that shared conveyor land equally on both branches and cancel in the di
 `signoff/integrator1.toml`. Only a last line of SIGNOFF PASS is signed off; while items stand in
 `signoff/pending` the run ends SIGNOFF OPEN. The figures below are from the CI run of 2026-12-24
 (`.ci/run` on a fresh clone of commit 1fe4f3e, which runs `make check`), in which both
-configurations ended SIGNOFF PASS. The first integrator is simulated from
-its extracted layout (capacitance only) in every bench that includes it, and every other block
-from its schematic with estimated wire loads. The model rows use the real-number model with
-parameters from block runs at the same corner (the first integrator extracted). The datasheet
-(doc/datasheet.md) holds the same table with the margins.
+configurations ended SIGNOFF PASS. The first integrator is simulated from its extracted layout
+(capacitance only) in every bench that includes it, and every other block from its schematic with
+estimated wire loads. The model rows use the real-number model with parameters from block runs at
+the same corner (the first integrator extracted). The datasheet (doc/datasheet.md) holds the same
+table with the margins.
 
 | Row | Limit | tt | ss | ff | From |
 | --- | --- | --- | --- | --- | --- |
@@ -63,24 +63,22 @@ parameters from block runs at the same corner (the first integrator extracted). 
 | flow_setup_slack | at least 0 ns | 11,717.6 ns | | | flow |
 | flow_hold_slack | at least 0 ns | 0.213 ns | | | flow |
 
-The power at ss and ff is printed beside the row, which the specification sets at tt. The dc
-runs also give the latest done after the phase edge (done1 3.87, 4.96 and 3.13 us and done2 7.31,
-9.69 and 6.39 us at tt, ss and ff, up to 5.17 and 9.71 us under mismatch) and keep the held
-outputs within
-0.46 to 1.35 V (vo1) and 0.54 to 1.24 V (vo2) at every corner and sample. At tt the modulator
-draws 1.41 uW from vcm and 0.018 uW from vrefp, and returns 0.72 uW into vrefn, most of it the
-island divider's 1.8 uA. The model bench's
-block runs give an input-referred offset of 4.19, 3.43 and 4.16 mV at tt, ss and ff, and the ctgain
-runs -1.03, -0.09 and -0.44 mV, with a stand-in for the second integrator's C3. The ideal loop,
-run by the same bench with the same method, peaks at
-70.14 dB at -1.75 dBFS.
+The power at ss and ff is printed beside the row, which the specification sets at tt. The dc runs
+also give the latest done after the phase edge (done1 3.87, 4.96 and 3.13 us and done2 7.31, 9.69
+and 6.39 us at tt, ss and ff, up to 5.17 and 9.71 us under mismatch) and keep the held outputs
+within 0.46 to 1.35 V (vo1) and 0.54 to 1.24 V (vo2) at every corner and sample. At tt the
+modulator draws 1.41 uW from vcm and 0.018 uW from vrefp, and returns 0.72 uW into vrefn, most of
+it the island divider's 1.8 uA. The model bench's block runs give an input-referred offset of
+4.19, 3.43 and 4.16 mV at tt, ss and ff, and the ctgain runs -1.03, -0.09 and -0.44 mV, with a
+stand-in for the second integrator's C3. The ideal loop, run by the same bench with the same
+method, peaks at 70.14 dB at -1.75 dBFS.
 
-Overload, common-mode upsets and the crossings of the ranges are run outside CI
-(`make overload`, `make cmupset`, `make crossings`). At ss a 1.0 V differential step recovered
-5 cycles after the input returned, and a 0.9 V upset of either common mode settled within 16
-cycles (doc/notes/overload-recovery.md). Those runs, and most crossing runs
-(doc/notes/crossings.md), predate the stiffer island divider of R27. The model runs the same
-step at every corner (0 cycles by the rule of doc/notes/sndr-method.md).
+Overload, common-mode upsets and the crossings of the ranges are run outside CI (`make overload`,
+`make cmupset`, `make crossings`). At ss a 1.0 V differential step recovered 5 cycles after the
+input returned, and a 0.9 V upset of either common mode settled within 16 cycles
+(doc/notes/overload-recovery.md). Those runs, and most crossing runs (doc/notes/crossings.md),
+predate the stiffer island divider of R27. The model runs the same step at every corner (0 cycles
+by the rule of doc/notes/sndr-method.md).
 
 ## How it works
 
@@ -392,11 +390,11 @@ addsepd run took 47 minutes for its rows and 4.5 minutes for its faults, and int
 about 20 minutes. The KLU solver and device bypass (doc/notes/run-cost.md) halved the time a
 timepoint takes against the CI run of 2026-12-23 (7.9 to 8.3 ms), while the count a cycle stayed
 where it was. The run is over its budget and the item stands in `signoff/pending`
-(doc/notes/run-cost.md). Most timepoints go to the events of the phase generator, the done
-latches and the ZCD outputs, not to the ramps. `make accuracy` compares the ends of every
-transfer of a 12-cycle run at the project's tolerances with a tight reference (reltol 1e-5, 5 ns
-maximum step). It runs outside CI, and at ss with the solver options below it agreed within
-0.25 mV (doc/notes/run-cost.md).
+(doc/notes/run-cost.md). Most timepoints go to the events of the phase generator, the done latches
+and the ZCD outputs, not to the ramps. `make accuracy` compares the ends of every transfer of a
+12-cycle run at the project's tolerances with a tight reference (reltol 1e-5, 5 ns maximum step).
+It runs outside CI, and at ss with the solver options below it agreed within 0.25 mV
+(doc/notes/run-cost.md).
 
 Every bench runs with method=gear, reltol=1e-4 and trtol=1, with the KLU solver and device
 bypass. Looser settings let latches of the standard cells flip inside a time step and misplace
