@@ -239,7 +239,8 @@ unless the entry says otherwise.
      - No detector was added: with the design as it stands a 1.0 V differential step recovers
        5 cycles after the input returns (density 0.742 over the next 128 bits), and a 0.9 V
        upset of either common mode settles within 16 cycles, with no clipping cycle in the last
-       8. The runs predate the longer preset of R22.
+       8. Rerun with the longer preset of R22 and the island divider of R27: the step recovers
+       in 8 cycles and the upsets settle in 11 and 12 cycles.
      - ``make overload``, ``make cmupset`` at ss, outside CI (doc/notes/overload-recovery.md,
        doc/notes/overload-lockup-ss.md).
    * - R26
@@ -250,7 +251,8 @@ unless the entry says otherwise.
        C1 took vtop 3.3 mV off once (0.83 mV on vo1) and under 0.06 mV the cycle after. A late
        second transfer in the second-integrator upset left one sample 45 mV off (about 11 mV on
        vo1), and the loop still settled in 14 cycles.
-     - ``make cmupset`` records (doc/notes/vtop-after-stall.md).
+     - ``make cmupset`` records (doc/notes/vtop-after-stall.md). With the divider of R27 the
+       same upsets move vtop by under 0.05 mV (doc/notes/overload-recovery.md).
    * - R27
      - C3's bottom plate rides vo1 through the first preset and ramp while its top plate sits on
        vtop, a 380 kOhm node. vtop was still moving when C3 sampled, by an amount that followed

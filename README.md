@@ -74,11 +74,11 @@ stand-in for the second integrator's C3. The ideal loop, run by the same bench w
 method, peaks at 70.14 dB at -1.75 dBFS.
 
 Overload, common-mode upsets and the crossings of the ranges are run outside CI (`make overload`,
-`make cmupset`, `make crossings`). At ss a 1.0 V differential step recovered 5 cycles after the
-input returned, and a 0.9 V upset of either common mode settled within 16 cycles
-(doc/notes/overload-recovery.md). Those runs, and most crossing runs (doc/notes/crossings.md),
-predate the stiffer island divider of R27. The model runs the same step at every corner (0 cycles
-by the rule of doc/notes/sndr-method.md).
+`make cmupset`, `make crossings`). On the design as committed, at ss, a 1.0 V differential step
+recovered 8 cycles after the input returned and a 0.9 V upset of either common mode settled within
+12 cycles (doc/notes/overload-recovery.md), and every row held at the four crossings of the ranges
+(doc/notes/crossings.md). The model runs the same step at every corner (0 cycles by the rule of
+doc/notes/sndr-method.md).
 
 ## How it works
 

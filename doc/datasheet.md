@@ -80,7 +80,7 @@ nothing.
 | Ideal loop peak SNDR | same method, no circuit | 70.14 dB at -1.75 dBFS | model bench |
 | Peak SNDR amplitude | fitted model | -1.5 dBFS at every corner (the ideal loop peaks at -1.75 dBFS) | model bench |
 | Common-mode rejection | 50 Hz, fitted model | 39.1, 39.0 and 38.7 dB at tt, ss and ff | model bench |
-| Overload recovery | 1.0 V differential for 16 cycles, back to 0.45 V | 0 on the model; 5 cycles on the transistors at ss | model bench; `make overload` before the preset and island-level changes |
+| Overload recovery | 1.0 V differential for 16 cycles, back to 0.45 V | 0 cycles on the model; 8 cycles on the transistors at ss | model bench; `make overload` (doc/notes/overload-recovery.md) |
 | Input-referred offset | block run of both integrators, tt, 8 samples | 3.35 to 6.21 mV | testcount |
 | First-integrator state leak | block run, each branch | 0.9 to 1.5 % a cycle over the corners, against about -0.1 % in ctgain (doc/notes/vtop-c3-coupling.md) | model bench |
 | Latest done1, done2 after the phase edge | tt, ss, ff | done1 3.87, 4.96 and 3.13 us and done2 7.31, 9.69 and 6.39 us at tt, ss and ff, up to 5.17 and 9.71 us under mismatch | dc |
@@ -131,7 +131,6 @@ branches.
 
 A transfer whose ZCD already reads below its threshold after the preset (about 320 ns at tt)
 ends at once with its output at vdd. A stalled first transfer is ended by a timer after 14 to
-24 us (bias bench at the crossings, doc/notes/crossings.md). At ss the modulator left a 1.0 V
-differential step within 5 cycles of the input's return, and a 0.9 V upset of either common mode
-within 16 cycles, with no reset (doc/notes/overload-recovery.md). Those transistor runs predate
-the longer preset and the stiffer island divider, and only ss was run.
+24 us (bias bench at the crossings, doc/notes/crossings.md). At ss the modulator leaves a 1.0 V
+differential step within 8 cycles of the input's return, and a 0.9 V upset of either common mode
+within 12 cycles, with no reset (doc/notes/overload-recovery.md). Only ss was run for these.

@@ -99,8 +99,28 @@ the larger single kicks of cmup1c and cmup2b, which move a common mode by more t
 too. vtop after the stalls of cmup1c and the late second transfer of cmup2c is covered in
 doc/notes/vtop-after-stall.md.
 
+## After the longer preset and the stiffer island divider
+
+`make -j2 cmupset` and `make overload` were run again at ss on the design of commit b9013c9 (the 320 ns preset of R22
+and the 38 kOhm island divider of R27), in build/cmupset1 and build/cmupset2.
+
+| Run | Upset | Settled | Clipping | vtop |
+| --- | --- | --- | --- | --- |
+| cmupset1, kick1=0.7u | first common mode 912 mV off, second 475 mV | 12 cycles (first 9) | 3 cycles, the last in cycle 4, none in the last 8; 2 stalls | disturbed 0.049 mV |
+| cmupset2, kick2=0.45u | second common mode 916 mV off | 11 cycles | 4 cycles, the last in cycle 7, none in the last 8 | disturbed 0.040 mV |
+
+Both recover by themselves within the 16 cycles of the plan, and vtop now moves by hundredths of
+a millivolt where the old divider left 44.9 mV. `make overload` at ss on the same design (build/overload): the 1.0 V step clipped in 7 cycles,
+the last clip came 8 cycles after the step and the loops recovered in 8 cycles (first common mode
+1 cycle, second 8), with no stall, and the density over the next 128 bits was 0.742. vtop moved
+by 0.023 mV. Before R22 and R27 the same step recovered in 5 cycles.
+
+The model runs the same 1.0 V step at every corner in the model bench. By the rule of
+doc/notes/sndr-method.md the fitted model is back within 0.02 of its density in the first
+128-bit window after the step (0 cycles at tt, ss and ff in the CI run of 2026-12-24), and the
+ideal loop after 20 cycles.
+
 ## Not run
 
-The 1.0 V step on the real-number model is not run, because the model is not built. Only ss was
-run. The settling figures here are not the cm_settle row, which applies to upsets of 0.25 to
-0.4 V.
+Only ss was run on the transistors. The settling figures here are not the cm_settle row, which
+applies to upsets of 0.25 to 0.4 V.

@@ -48,3 +48,9 @@ So vtop does not stop the recovery in either case, and we leave it as it is. The
 error after a late second transfer is a few percent of full scale, in a cycle in which the
 second integrator is already clipped. Stiffening vtop would need a lower divider impedance,
 which costs reference current, or more decoupling, and was not tried.
+
+## After the stiffer divider
+
+The island divider now has a 38 kOhm source resistance (doc/notes/vtop-c3-coupling.md). In the
+cmupset runs at ss on that design vtop moved by 0.049 and 0.040 mV, and by 0.023 mV in the
+overload run (doc/notes/overload-recovery.md), against 3.3 and 44.9 mV above.
