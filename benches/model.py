@@ -18,17 +18,13 @@ BLOCK_FIGURES = ("g1u_p", "g1u_n", "g1v_p", "g1v_n", "leak1_p", "leak1_n", "g2u_
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
 
     # block runs and parameters
-    figures = modelparams.block_runs(work / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                     float(os.environ["SIGNOFF_TEMP"]))
-    parameters = work / "model.params"
-    modelparams.write_parameters(parameters, modelparams.model_parameters(figures, vdd))
+    figures, parameters = modelparams.fit_model(work / "blocks", os.environ["SIGNOFF_HEADER"],
+                                                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]))
     print(f"# block runs at {os.environ['SIGNOFF_CORNER']}, parameters in {parameters}")
     print_figures({f"block_{name}": figures[name] for name in BLOCK_FIGURES})
-    offset = (figures["drift1_p"] - figures["drift1_n"]) / (0.5 * (figures["g1u_p"] + figures["g1u_n"]))
-    print_figures({"offset_mv": 1e3 * offset})
+    print_figures({"offset_mv": modelparams.input_offset_mv(figures)})
 
     # The ideal loop runs beside the fitted one, so each corner shows what the circuit costs.
     for folder in ("ideal", "fitted", "step", "common"):

@@ -17,9 +17,7 @@ def main():
     # the sample's own seed draws the model's noise; a run without mismatch has none
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
-    figures = modelparams.block_runs(work / "blocks", header, netlist, float(os.environ["SIGNOFF_TEMP"]))
-    parameters = work / "model.params"
-    modelparams.write_parameters(parameters, modelparams.model_parameters(figures, float(os.environ["SIGNOFF_VDD"])))
+    figures, parameters = modelparams.fit_model(work / "blocks", header, netlist, float(os.environ["SIGNOFF_TEMP"]))
     taps = divider.run_divider(work / "divider", header, netlist)
 
     # The model's references are ideal, so the taps keep the divider's ratio to the pins around mid-scale.
@@ -28,8 +26,7 @@ def main():
     counts = {name: modelrun.test_count(work / name, parameters, select, low, high, seed)
               for name, select in (("count_zero", 0), ("count_quarter", 1))}
 
-    offset = (figures["drift1_p"] - figures["drift1_n"]) / (0.5 * (figures["g1u_p"] + figures["g1u_n"]))
-    print_figures({**counts, "offset_mv": 1e3 * offset, "quarter_ratio": ratio,
+    print_figures({**counts, "offset_mv": modelparams.input_offset_mv(figures), "quarter_ratio": ratio,
                    "g1u_p": figures["g1u_p"], "g1u_n": figures["g1u_n"]})
     return 0
 

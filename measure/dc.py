@@ -97,20 +97,17 @@ def run_header(folder, work):
     return path
 
 
-def agreement(folder, transistor_bits, vdd):
+def agreement(folder, transistor_bits):
     """The model over the same cycles, with parameters from block runs of this run's corner and sample."""
     work = Path(folder) / "model"
-    figures = modelparams.block_runs(work, run_header(folder, work), os.environ["SIGNOFF_NETLIST"],
-                                     float(os.environ["SIGNOFF_TEMP"]))
-    parameters = work / "model.params"
-    modelparams.write_parameters(parameters, modelparams.model_parameters(figures, vdd))
+    figures, parameters = modelparams.fit_model(work, run_header(folder, work), os.environ["SIGNOFF_NETLIST"],
+                                                float(os.environ["SIGNOFF_TEMP"]))
     model_bits = modelrun.dc_bits(work, parameters, INPUT, CYCLES)
     first, last = MEASURED
     model = float(model_bits[first - 1:last].mean())
     transistors = float(transistor_bits[first - 1:last].mean())
     return {"model_density": model, "density_error": abs(model - transistors),
-            "model_offset_mv": 1e3 * (figures["drift1_p"] - figures["drift1_n"])
-            / (0.5 * (figures["g1u_p"] + figures["g1u_n"]))}
+            "model_offset_mv": modelparams.input_offset_mv(figures)}
 
 
 def main():
@@ -126,7 +123,7 @@ def main():
         result.update(run_cost(handle.read(), CYCLES + 2))
     result["mosfets"] = count_mosfets(read_deck(os.path.join(folder, "run.sp")))
     print_figures(result)
-    print_figures(agreement(folder, stream, vdd))
+    print_figures(agreement(folder, stream))
 
 
 if __name__ == "__main__":

@@ -59,6 +59,19 @@ def block_runs(work, header, netlist, temp_celsius):
     return figures
 
 
+def fit_model(work, header, netlist, temp_celsius):
+    """Block runs in work and the model's parameter file made from them: (figures, file)."""
+    figures = block_runs(work, header, netlist, temp_celsius)
+    parameters = Path(work) / "model.params"
+    write_parameters(parameters, model_parameters(figures, vdd_of(header)))
+    return figures, parameters
+
+
+def input_offset_mv(figures):
+    """Differential input that gives the first integrator's zero-input step difference, in mV."""
+    return 1e3 * (figures["drift1_p"] - figures["drift1_n"]) / (0.5 * (figures["g1u_p"] + figures["g1u_n"]))
+
+
 def nominal_header(header, work):
     """The header without mismatch, for the noise estimate.
 

@@ -3,26 +3,13 @@
 import subprocess
 from pathlib import Path
 
-import numpy as np
+from measure.spectrum import read_bits
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "addsepd_model.sv"
 SINE_BENCH = ROOT / "model" / "tb_sine.sv"
 TEST_SOURCES = [MODEL, ROOT / "model" / "testmux_model.sv", ROOT / "rtl" / "test_ctrl.sv",
                 ROOT / "model" / "tb_testcount.sv"]
-
-
-def read_bits(path, count):
-    """One 0 or 1 character a cycle; a missing file, a wrong length or another character raises."""
-    try:
-        text = Path(path).read_text().strip()
-    except OSError as error:
-        raise ValueError(f"can't read the model's bits: {error}") from error
-    if len(text) != count:
-        raise ValueError(f"{path} holds {len(text)} bits where {count} were expected")
-    if set(text) - {"0", "1"}:
-        raise ValueError(f"{path} holds characters other than 0 and 1")
-    return np.array([int(bit) for bit in text])
 
 
 def run_icarus(work, sources, top, plusargs, parameters=None, timeout=600):

@@ -118,12 +118,18 @@ PHASES = {"p": "v(ph1)", "n": "v(ph2)"}
 INPUTS = {"p": "v(inp)", "n": "v(inn)"}
 
 
-def clipped_outputs(table, stage, phase, vdd):
-    """True for each transfer whose held output sits at the top clip or on the sink."""
+def held_outputs(table, stage, phase, vdd):
+    """(cycle, held output) of each transfer of one integrator in one phase."""
     time = table["time"]
     windows = phase_windows(time, table[phase], vdd, time[0], time[-1])
     ends = transfer_ends(time, table[f"v(tr{stage})"], windows, vdd)
-    held = held_after_transfer(time, table[f"v(vo{stage})"], windows, ends)
+    cycles = np.array([cycle_of(rise) for rise, _ in windows])
+    return cycles, held_after_transfer(time, table[f"v(vo{stage})"], windows, ends)
+
+
+def clipped_outputs(table, stage, phase, vdd):
+    """True for each transfer whose held output sits at the top clip or on the sink."""
+    _, held = held_outputs(table, stage, phase, vdd)
     return (held > vdd - RAIL_MARGIN) | (held < FLOOR)
 
 
@@ -217,16 +223,13 @@ def zcd_timing(table, stage, vdd):
 
 def output_levels(table, vdd):
     """Mean held output of each integrator over both branches, its common-mode level."""
-    time = table["time"]
     result = {}
-    for stage in ("1", "2"):
+    for stage in (1, 2):
         held = []
-        for phase in ("v(ph1)", "v(ph2)"):
-            windows = phase_windows(time, table[phase], vdd, time[0], time[-1])
-            ends = transfer_ends(time, table[f"v(tr{stage})"], windows, vdd)
-            values = held_after_transfer(time, table[f"v(vo{stage})"], windows, ends)
-            held += [value for (rise, _), value in zip(windows, values) if cycle_of(rise) >= FIRST_FITTED_CYCLE]
-        result[f"vo{stage}_cm"] = float(np.mean(held))
+        for phase in PHASES.values():
+            cycles, values = held_outputs(table, stage, phase, vdd)
+            held.append(values[cycles >= FIRST_FITTED_CYCLE])
+        result[f"vo{stage}_cm"] = float(np.mean(np.concatenate(held)))
     return result
 
 

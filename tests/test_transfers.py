@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import modelparams, modelrun, transfers
+from measure import modelparams, spectrum, transfers
 
 
 def second_branch(gain_u=0.5, gain_v=0.375, drift=0.002, leak=0.0, seed=5, threshold=None):
@@ -100,14 +100,14 @@ def test_parameter_file_refuses_a_nan(tmp_path):
 def test_model_bits_are_read_strictly(tmp_path):
     path = tmp_path / "bits.txt"
     path.write_text("0110\n")
-    assert list(modelrun.read_bits(path, 4)) == [0, 1, 1, 0]
+    assert list(spectrum.read_bits(path, 4)) == [0, 1, 1, 0]
     with pytest.raises(ValueError):
-        modelrun.read_bits(path, 5)
+        spectrum.read_bits(path, 5)
     path.write_text("01x0\n")
     with pytest.raises(ValueError):
-        modelrun.read_bits(path, 4)
+        spectrum.read_bits(path, 4)
     with pytest.raises(ValueError):
-        modelrun.read_bits(tmp_path / "missing.txt", 4)
+        spectrum.read_bits(tmp_path / "missing.txt", 4)
 
 
 def test_vdd_comes_from_the_header(tmp_path):
