@@ -32,14 +32,15 @@ noise of that shared conveyor land equally on both branches and cancel in the di
 ## Results
 
 `signoff` is the project's sign-off tool and judges these rows from `signoff/addsepd.toml` and
-`signoff/integrator1.toml`. Only a last line of SIGNOFF PASS is signed off; while items stand in
-`signoff/pending` the run ends SIGNOFF OPEN. The figures below are from the CI run of 2026-12-24
-(`.ci/run` on a fresh clone of commit 1fe4f3e, which runs `make check`), in which both
-configurations ended SIGNOFF PASS. The first integrator is simulated from its extracted layout
-(capacitance only) in every bench that includes it, and every other block from its schematic with
-estimated wire loads. The model rows use the real-number model with parameters from block runs at
-the same corner (the first integrator extracted). The datasheet (doc/datasheet.md) holds the same
-table with the margins.
+`signoff/integrator1.toml`. Only a last line of SIGNOFF PASS is signed off, and a run whose only
+failures stand in `signoff/pending` ends SIGNOFF OPEN. The items in `signoff/pending` now are the
+project's own (the run cost, the noise stretch goal and one fault of signoff itself), which
+signoff does not judge. The figures below are from the CI run of 2026-12-24 (`.ci/run` on a fresh
+clone of commit 1fe4f3e, which runs `make check`), in which both configurations ended SIGNOFF
+PASS. The first integrator is simulated from its extracted layout (capacitance only) in every
+bench that includes it, and every other block from its schematic with estimated wire loads. The
+model rows use the real-number model with parameters from block runs at the same corner (the first
+integrator extracted). The datasheet (doc/datasheet.md) holds the same table with the margins.
 
 | Row | Limit | tt | ss | ff | From |
 | --- | --- | --- | --- | --- | --- |
