@@ -37,10 +37,12 @@ failures stand in `signoff/pending` ends SIGNOFF OPEN. The items in `signoff/pen
 project's own (the run cost, the noise stretch goal and one fault of signoff itself), which
 signoff does not judge. The figures below are from the CI run of 2026-12-24 (`.ci/run` on a fresh
 clone of commit 1fe4f3e, which runs `make check`), in which both configurations ended SIGNOFF
-PASS. The first integrator is simulated from its extracted layout (capacitance only) in every
-bench that includes it, and every other block from its schematic with estimated wire loads. The
-model rows use the real-number model with parameters from block runs at the same corner (the first
-integrator extracted). The datasheet (doc/datasheet.md) holds the same table with the margins.
+PASS. A second CI run on commit 32f4080 (bench scripts tidied, no circuit change) ended the same
+way with the same figures. The first integrator is simulated from its extracted layout
+(capacitance only) in every bench that includes it, and every other block from its schematic with
+estimated wire loads. The model rows use the real-number model with parameters from block runs at
+the same corner (the first integrator extracted). The datasheet (doc/datasheet.md) holds the same
+table with the margins.
 
 | Row | Limit | tt | ss | ff | From |
 | --- | --- | --- | --- | --- | --- |
@@ -383,19 +385,21 @@ unit, so the ratio C1/C2 holds within 0.05 %. The picture is a generated file, d
 | Wall time of model (block runs, two SNDR sweeps, step, common mode) | 4 min | | |
 | Wall time of testcount (block runs, divider, two tests), per sample | 3.5 min | | |
 | Wall time of noise, logic and flow | under 1 s, 2 s and 98 s | | |
-| Wall time of CI (`.ci/run`, eight cores) | 52.5 min | | 45 min |
+| Wall time of CI (`.ci/run`, eight cores) | 52.5 min (67.5 min in the second run) | | 45 min |
 
-The figures are from the CI run of 2026-12-24. Its seven dc runs shared the eight cores with one
-other run at a time, and integrator1's configuration ran beside them on its own core. signoff's
-addsepd run took 47 minutes for its rows and 4.5 minutes for its faults, and integrator1's run
-about 20 minutes. The KLU solver and device bypass (doc/notes/run-cost.md) halved the time a
-timepoint takes against the CI run of 2026-12-23 (7.9 to 8.3 ms), while the count a cycle stayed
-where it was. The run is over its budget and the item stands in `signoff/pending`
-(doc/notes/run-cost.md). Most timepoints go to the events of the phase generator, the done latches
-and the ZCD outputs, not to the ramps. `make accuracy` compares the ends of every transfer of a
-12-cycle run at the project's tolerances with a tight reference (reltol 1e-5, 5 ns maximum step).
-It runs outside CI, and at ss with the solver options below it agreed within 0.25 mV
-(doc/notes/run-cost.md).
+The figures are from the CI run of 2026-12-24 on commit 1fe4f3e. Its seven dc runs shared the
+eight cores with one other run at a time, and integrator1's configuration ran beside them on its
+own core. signoff's addsepd run took 47 minutes for its rows and 4.5 minutes for its faults, and
+integrator1's run about 20 minutes. The KLU solver and device bypass (doc/notes/run-cost.md)
+halved the time a timepoint takes against the CI run of 2026-12-23 (7.9 to 8.3 ms), while the
+count a cycle stayed where it was. The run is over its budget and the item stands in
+`signoff/pending` (doc/notes/run-cost.md). Most timepoints go to the events of the phase
+generator, the done latches and the ZCD outputs, not to the ramps. `make accuracy` compares the
+ends of every transfer of a 12-cycle run at the project's tolerances with a tight reference
+(reltol 1e-5, 5 ns maximum step). It runs outside CI, and at ss with the solver options below it
+agreed within 0.25 mV (doc/notes/run-cost.md). A second CI run on commit 32f4080, after the bench
+scripts were tidied, gave every figure and timepoint count the same, but at 5.05 ms a timepoint,
+so it took 67.5 minutes: the machine, not the design, sets that spread.
 
 Every bench runs with method=gear, reltol=1e-4 and trtol=1, with the KLU solver and device
 bypass. Looser settings let latches of the standard cells flip inside a time step and misplace

@@ -69,7 +69,8 @@ named below the table.
 
 All figures are from the CI run of 2026-12-24 (`.ci/run` on a fresh clone of commit 1fe4f3e, which
 runs `make check`), in which signoff/addsepd.toml and signoff/integrator1.toml both ended SIGNOFF
-PASS, with both planted faults of each caught. The power at ss and ff is printed beside the row,
+PASS, with both planted faults of each caught. A second CI run on commit 32f4080
+(bench scripts tidied, no circuit change) gave the same figures. The power at ss and ff is printed beside the row,
 which the specification sets at tt. The sfdr and noise_stretch rows are stretch goals and gate
 nothing.
 

@@ -115,3 +115,7 @@ model, test-count, logic and flow benches and the two new faults, and the whole 
 52.5 minutes on eight cores (`make check` runs integrator1's configuration on one core beside
 the main one). The target of 1,600 timepoints a cycle, 15 minutes at ss and CI under 45 minutes
 are still missed, so the item stays in signoff/pending with these figures.
+
+A second CI run on commit 32f4080 gave the same timepoint counts and figures at 5.05 ms a
+timepoint, and `.ci/run` took 67.5 minutes, so the wall time of one design moves by a quarter
+with the machine.
