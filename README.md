@@ -392,14 +392,14 @@ eight cores with one other run at a time, and integrator1's configuration ran be
 own core. signoff's addsepd run took 47 minutes for its rows and 4.5 minutes for its faults, and
 integrator1's run about 20 minutes. The KLU solver and device bypass (doc/notes/run-cost.md)
 halved the time a timepoint takes against the CI run of 2026-12-23 (7.9 to 8.3 ms), while the
-count a cycle stayed where it was. The run is over its budget and the item stands in
-`signoff/pending` (doc/notes/run-cost.md). Most timepoints go to the events of the phase
-generator, the done latches and the ZCD outputs, not to the ramps. `make accuracy` compares the
-ends of every transfer of a 12-cycle run at the project's tolerances with a tight reference
+count a cycle stayed where it was. A second CI run on commit 32f4080, after the bench scripts were
+tidied, gave every figure and timepoint count the same, but at 5.05 ms a timepoint, so it took
+67.5 minutes, so the machine moves the wall time by a quarter. The run is over its budget and the
+item stands in `signoff/pending` (doc/notes/run-cost.md). Most timepoints go to the events of the
+phase generator, the done latches and the ZCD outputs, not to the ramps. `make accuracy` compares
+the ends of every transfer of a 12-cycle run at the project's tolerances with a tight reference
 (reltol 1e-5, 5 ns maximum step). It runs outside CI, and at ss with the solver options below it
-agreed within 0.25 mV (doc/notes/run-cost.md). A second CI run on commit 32f4080, after the bench
-scripts were tidied, gave every figure and timepoint count the same, but at 5.05 ms a timepoint,
-so it took 67.5 minutes: the machine, not the design, sets that spread.
+agreed within 0.25 mV (doc/notes/run-cost.md).
 
 Every bench runs with method=gear, reltol=1e-4 and trtol=1, with the KLU solver and device
 bypass. Looser settings let latches of the standard cells flip inside a time step and misplace
