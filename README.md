@@ -393,8 +393,8 @@ own core. signoff's addsepd run took 47 minutes for its rows and 4.5 minutes for
 integrator1's run about 20 minutes. The KLU solver and device bypass (doc/notes/run-cost.md)
 halved the time a timepoint takes against the CI run of 2026-12-23 (7.9 to 8.3 ms), while the
 count a cycle stayed where it was. A second CI run on commit 32f4080, after the bench scripts were
-tidied, gave every figure and timepoint count the same, but at 5.05 ms a timepoint, so it took
-67.5 minutes, so the machine moves the wall time by a quarter. The run is over its budget and the
+tidied, gave every figure and timepoint count the same, but at 5.05 ms a timepoint, and took
+67.5 minutes. The machine moves the wall time by about a quarter. The run is over its budget and the
 item stands in `signoff/pending` (doc/notes/run-cost.md). Most timepoints go to the events of the
 phase generator, the done latches and the ZCD outputs, not to the ramps. `make accuracy` compares
 the ends of every transfer of a 12-cycle run at the project's tolerances with a tight reference
