@@ -43,12 +43,14 @@ ikick1 0 xdut.xint1.xcm_vi pulse(0 {kick1} {kick} 10n 10n 1u 1)
 ikick2 0 xdut.xint2.xcm.vi pulse(0 {kick2} {kick} 10n 10n 1u 1)
 
 .save v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2)
++ v(xdut.zcd1) v(xdut.zcd2) v(xdut.xphase.st1d) v(xdut.xphase.st2d)
 .tran 0.5u {36*tclk+2u}
 
 .control
 run
+rusage accept rejected trantime
 set wr_singlescale
 set wr_vecnames
-wrdata cmfb.txt v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2)
+wrdata cmfb.txt v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2) v(xdut.zcd1) v(xdut.zcd2) v(xdut.xphase.st1d) v(xdut.xphase.st2d)
 .endc
 .end

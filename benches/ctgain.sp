@@ -3,6 +3,7 @@
 .include ../spice/phasegen.spice
 .include ../spice/integrator1.spice
 .include ../spice/islandref.spice
+.include ../spice/sampler2.spice
 
 .param tclk=78.125u
 .param trel={2*tclk-tclk/4}
@@ -47,20 +48,21 @@ cy1b y1_b 0 10f
 * island level, as in the top level
 xisland vcm vrefn vtop 0 islandref
 
-* no second integrator: its ZCD reads below, so each of its transfers ends at once
+* no second conveyor: its ZCD reads below, so each second transfer ends with its preset
 vzcd2 zcd2 0 0
 
-xbias vdd 0 vbn vbnc vbp tr1_b timeout bias
+xbias vdd 0 vbn vbnc vbp tmr_clr tmr_join timeout bias
 xphase vdd 0 clk rst_n zcd1 zcd2 timeout y1 y1_b
-+ ph1 ph1_b ph2 ph2_b rst tmr_rst dout
++ ph1 ph1_b ph2 ph2_b rst tmr_rst tmr_clr tmr_join dout
 + tr1 tr1_b s1 inp_on inp_on_b inn_on inn_on_b refp1_b refn1 pre1_b ramp1 hold1
-+ tr2 tr2_b c3s c3s_b s2 refp2_b refn2 pre2_b ramp2 hold2 phasegen
++ tr2 tr2_b trk c3o c3o_b c3m s2 refp2_b refn2 pre2_b ramp2 hold2 phasegen
 xint1 vdd 0 vcm vtop inp inn vrefp vrefn vo1 zcd1 vbn vbnc
 + ph1 ph1_b ph2 ph2_b rst tr1 tr1_b s1 inp_on inp_on_b inn_on inn_on_b refp1_b refn1 pre1_b ramp1 hold1 integrator1
 
-* the second integrator's sampling capacitor, bottom plate on vo1 as it tracks
-xc3a vcm vo1 sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21
-xc3b vcm vo1 sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21
+* the second integrator's own sampler, its island held where a transfer leaves it
+xsample vdd 0 vcm vtop vo1 vx2 vrefp vrefn c3o c3o_b tr2 trk c3m refp2_b refn2 sampler2
+vvx2 vx2_s 0 0.78
+rvx2 vx2_s vx2 1k
 cdout dout 0 10f
 
 .save v(ph1) v(ph2) v(tr1) v(vo1) v(xint1.vx1) v(xint1.vt1) v(refp1_b) v(inp) v(inn) v(vcm)
@@ -72,6 +74,7 @@ cdout dout 0 10f
 
 .control
 run
+rusage accept rejected trantime
 set wr_singlescale
 set wr_vecnames
 wrdata ctgain.txt v(ph1) v(ph2) v(tr1) v(vo1) v(xint1.vx1) v(xint1.vt1) v(refp1_b) v(inp) v(inn) v(vcm)

@@ -35,7 +35,7 @@ xpp pp xdut.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 * A second bias block on a steady supply gives the lines' expected values at this corner and
 * seed. Its operating point is pulled into the running state, and the same unit mirrors read it.
 vref vddr 0 {vdd}
-xref vddr 0 vbnr vbncr vbpr tmrr timeoutr bias
+xref vddr 0 vbnr vbncr vbpr tmrr tmrr timeoutr bias
 vtmrr tmrr 0 {vdd}
 vrn rn 0 0.9
 xrn rn vbnr 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,6 +45,7 @@ xrp rp vbpr vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 
 .control
 tran 20n 120u
+rusage accept rejected trantime
 
 * A line counts as settled once both unit currents stay within 5 % of their expected values and
 * vbnc within 10 mV of its own, which keeps the ramp sink's cascode headroom. A line that never

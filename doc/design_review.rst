@@ -272,3 +272,72 @@ unless the entry says otherwise.
        (doc/notes/vtop-c3-coupling.md). The model bench prints both gains at every corner
        (0.491 to 0.509 in the CI run of 2026-12-24), and every row held in that run, cm_settle
        at 9, 8 and 9 cycles against 6 before.
+   * - R28
+     - The rebuilt sequencer as reviewed took C3's sample at done1 instead of 250 ns later. C3
+       carries its share of the ramp current through a 20 kOhm tracking switch, so the sample
+       would lag vo1 by about 9 mV with a profile that follows the switch resistance over the
+       swing. In a loop model a lag peaking 1.0 to 1.05 V cost up to 2.8 dB of SNDR, and the
+       model, which fits only a gain to this input, would not see it. The lag's even part also
+       turns differential swing into common mode.
+     - Blocks sndr_peak
+     - Built first with a four times wider TG and the top opening one gate after done1, the
+       sample met two more faults (doc/notes/sequencer-rebuild.md): vo1 floated through the
+       trip's switching and moved by up to 120 mV, and C1's return to sampling kicked vtop under
+       C3's top. The sample now waits 120 ns after the trip with the TG at its old size, C3 holds
+       vo1 to vtop through the trip, and C1 returns to sampling only after the sample.
+     - A 6-cycle copy of the dc deck at ss (build/cost/prof/r_v10): the sample sits 5.9 to 7.3 mV
+       below vo1 over vo1 = 0.45 to 1.35 V, and vo1 moves under 31 mV after the trip. The model
+       bench fits the second integrator's input gain from block runs at every corner, and
+       ``make accuracy`` compares every transfer end with the tight reference.
+   * - R29
+     - The note described the DAC history as clocked at the clock edge together with the
+       quantizer's decision, which would add a cycle to both DAC paths (poles at
+       0.929 ± 0.349j, SNDR 38 to 43 dB in a loop model).
+     - None in the design
+     - The history flip-flops load on the clock buffer exactly as before the rebuild, and the
+       phasegen bench checks every DAC selection against the pattern's delays.
+     - ``phasegen`` block bench at tt: dac_errors 0 (build/blk). The note now says so.
+   * - R30
+     - The note's signal table read as if trk were the complement of the second window, so
+       trk would rise before tr2 falls at done2, shorting C4 through the loss capacitor's
+       switches and tying vx2 to vtop for a few gate delays.
+     - Costs margin
+     - trk is an a21oi of the window and tr2 itself, and tr2 a nor of the window, trk and the
+       tracking switch, so each waits for the other. The switches hang on these gate outputs
+       without buffers. The note gives every gate.
+     - ``phasegen`` block bench at tt: no pair of switches on together for more than 10 ps,
+       with C3's top (tr2 with trk) and C3's bottom after done1 (c3o with c3m) among the pairs
+       (bbm_violations 0, build/blk).
+   * - R31
+     - A timer capacitor half switched by tr1 would leave the first transfer holding its count,
+       so the next first transfer would time out early, at ss after as little as 7 us.
+     - Blocks density if built that way
+     - The half that only the first transfer uses has its own clearing switch, on whenever tr1
+       is low.
+     - ``bias`` block bench at tt: 12.5 us with both halves, 6.8 us with one (build/blk). In
+       the built design both halves are joined except during the second ramp and share the
+       common clear, as this finding proposed.
+   * - R32
+     - A loss capacitor shorted between transfers floats as a pair. After a clip its node
+       sits near 1.27 V, where the NMOS short cannot close, and up to 6 fC reaches the other
+       branch.
+     - Minor
+     - Cl is parked like C3, its top on vtop and its bottom on vcm through switches on trk.
+     - The model bench's block runs fit the second integrator's loss at every corner.
+   * - R33
+     - A loss of 0.7 % is more than the margin needs. In a loop model 0.35 % already gives
+       70.49 dB, and at -3 dBFS 0.7 % costs 0.5 dB against the ideal loop.
+     - Minor
+     - Tried at 0.5 % and 0.7 % first. The block runs fitted 0.29 to 1.06 % for the 0.5 % and
+       0.19 to 0.59 % at tt for the 0.7 %, and the model's sndr_peak came to 70.18 dB at ff and
+       69.98 dB at tt. At 1 % (Cl about 30 fF) they fit 0.80 to 1.32 % and the model gives
+       70.46 to 70.63 dB. The small-signal cost is in the datasheet (about 1 dB at -20 and
+       -40 dBFS in the ideal loop).
+     - Model bench at tt, ss and ff (build/model_l05, build/model_l07, build/model and the CI
+       run).
+   * - R34
+     - The note left out that Cd2 shares C3's top node, and the switch of the quantizer's Cq.
+     - Minor
+     - Both are as before: Cd2's bottom is the only plate of its own, and Cq is switched by
+       the phases in the quantizer. The note says so.
+     - Documentation.

@@ -23,7 +23,8 @@ COLUMNS = ["v(ph1)", "v(ph2)", "v(tr1)", "v(vo1)", "v(xint1.vx1)", THRESHOLD, "v
 def branch_transfers(table, phase, source, vdd):
     """(cycle, sampled input, DAC level, threshold, state after) of each transfer of one branch."""
     time = table["time"]
-    windows = phase_windows(time, table[phase], vdd, time[0], time[-1])
+    # The first phase can rise less than INPUT_BEFORE_PHASE into the record, with no input to read.
+    windows = phase_windows(time, table[phase], vdd, time[0] + INPUT_BEFORE_PHASE, time[-1])
     ends = transfer_ends(time, table["v(tr1)"], windows, vdd)
     # The capacitor voltage is immune to what later moves vo1 and vx1 together, so we wait for
     # the switch drops of the ramp to settle out.
@@ -49,8 +50,14 @@ def fit_zero_input(before, change, level):
     return dac_gain, drift, leak
 
 
+def rms_residual(residual, parameters):
+    # Taken over the degrees of freedom, so that a shorter record with fewer transfers per fitted
+    # parameter does not look tighter than it is.
+    return float(np.sqrt(np.sum(residual ** 2) / (residual.size - parameters)))
+
+
 def branch_figures(cycles, sampled, level, threshold, state, reference, step):
-    """Input gain for each step sign, DAC gain, drift and leak of one branch.
+    """Input gain for each step sign, DAC gain, drift, leak and rms fit residuals of one branch.
 
     Each transfer moves the state x = vo1 - vx1 by a_u u - a_v v + b - leak x_before, with u the
     sampled input and v the DAC level, both from vcm, plus C1/C2 times the threshold it ends on.
@@ -72,6 +79,7 @@ def branch_figures(cycles, sampled, level, threshold, state, reference, step):
     applied = applied - np.mean(applied[quiet])
     dac_gain, drift, leak = fit_zero_input(before[quiet], change[quiet], used[quiet])
     residual = change - (-dac_gain * used + drift - leak * before)
+    residuals = {"zero": rms_residual(residual[quiet], 3)}
 
     gains = {}
     for sign, label in ((1, "pos"), (-1, "neg")):
@@ -79,7 +87,8 @@ def branch_figures(cycles, sampled, level, threshold, state, reference, step):
         if chosen.sum() < LEAST_TRANSFERS:
             raise ValueError(f"only {chosen.sum()} transfers with a {label} step")
         gains[label] = float(np.mean(residual[chosen] / applied[chosen]))
-    return gains, float(dac_gain), float(drift), float(leak)
+        residuals[label] = rms_residual(residual[chosen] - gains[label] * applied[chosen], 1)
+    return gains, float(dac_gain), float(drift), float(leak), residuals
 
 
 def figures(branches, step=STEP):
@@ -88,9 +97,9 @@ def figures(branches, step=STEP):
         raise ValueError("need the transfers of both branches")
     reference = np.mean(np.concatenate([data[3] for data in branches.values()]))
 
-    result, errors, leaks, drifts, input_gains = {}, [], [], {}, []
+    result, errors, leaks, drifts, input_gains, residuals = {}, [], [], {}, [], {}
     for name in ("p", "n"):
-        gains, dac_gain, drifts[name], leak = branch_figures(*branches[name], reference, step)
+        gains, dac_gain, drifts[name], leak, residuals[name] = branch_figures(*branches[name], reference, step)
         for label, gain in gains.items():
             result[f"gain_{name}_{label}"] = gain
             errors.append(abs(gain / RATIO - 1) * 100)
@@ -101,6 +110,11 @@ def figures(branches, step=STEP):
     result["held_pct"] = 100 * (1 - max(leaks, key=abs))
     # differential input that gives the same drift, in mV
     result["offset_mv"] = float(1e3 * (drifts["p"] - drifts["n"]) / np.mean(input_gains))
+
+    # rms fit residuals in mV, for the transfers without input and those with each step sign
+    for name in ("p", "n"):
+        for label, value in residuals[name].items():
+            result[f"residual_{name}_{label}_mv"] = 1e3 * value
     return result
 
 

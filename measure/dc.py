@@ -110,9 +110,20 @@ def agreement(folder, transistor_bits):
             "model_offset_mv": modelparams.input_offset_mv(figures)}
 
 
+def mismatch_seed(text):
+    """The sample's seed from $SIGNOFF_SEED, or None for a run without mismatch; anything else fails."""
+    text = text.strip()
+    if not text:
+        return None
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"SIGNOFF_SEED is {text!r}, neither empty nor a seed")
+    return int(text)
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    seed = mismatch_seed(os.environ["SIGNOFF_SEED"])
     table = read_table(os.path.join(folder, "dc.txt"), COLUMNS)
 
     stream = bits(table["time"], table["v(dout)"], vdd, 1, CYCLES)
@@ -123,6 +134,12 @@ def main():
         result.update(run_cost(handle.read(), CYCLES + 2))
     result["mosfets"] = count_mosfets(read_deck(os.path.join(folder, "run.sp")))
     print_figures(result)
+
+    # model_agreement is judged only at the corners without mismatch, so a sample skips the
+    # model's block runs, which serve nothing else here.
+    if seed is not None:
+        print(f"# no model comparison in mismatch sample {seed}, which model_agreement does not judge")
+        return
     print_figures(agreement(folder, stream))
 
 

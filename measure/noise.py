@@ -151,7 +151,7 @@ DECK = """* conveyor ZCD noise at its threshold
 vdd vdd 0 {{vdd}}
 
 * the modulator's own bias block, timer held in reset
-xbias vdd 0 vbn vbnc vbp tmr_rst timeout bias
+xbias vdd 0 vbn vbnc vbp tmr_rst tmr_rst timeout bias
 vtmr tmr_rst 0 0
 
 * island and threshold at 0.8 V, where the common-mode loop holds them, loads as in the first integrator

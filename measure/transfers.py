@@ -13,6 +13,7 @@ CYCLES = 14
 FIRST_FITTED_CYCLE = 2
 LEAST_TRANSFERS = 8
 DAC_STEP = 0.45
+C3_SAMPLE_BEFORE_END = 0.5e-9
 # C3 and Cd2 against C4: what a threshold move adds to a second-integrator transfer
 SECOND_THRESHOLD_RATIO = (1.5 + 1.125) / 3.0
 COLUMNS = ["v(ph1)", "v(ph2)", "v(tr1)", "v(tr2)", "v(vo1)", "v(vo2)", "v(xint1.vx1)", "v(xint1.vt1)",
@@ -67,15 +68,15 @@ xisland vcm vrefn vtop 0 islandref
 xdvbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xdvbnc vbnc 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-xbias vdd 0 vbn vbnc vbp tr1_b timeout bias
+xbias vdd 0 vbn vbnc vbp tmr_clr tmr_join timeout bias
 xphase vdd 0 clk rst_n zcd1 zcd2 timeout y1 y1_b
-+ ph1 ph1_b ph2 ph2_b rst tmr_rst dout
++ ph1 ph1_b ph2 ph2_b rst tmr_rst tmr_clr tmr_join dout
 + tr1 tr1_b s1 inp_on inp_on_b inn_on inn_on_b refp1_b refn1 pre1_b ramp1 hold1
-+ tr2 tr2_b c3s c3s_b s2 refp2_b refn2 pre2_b ramp2 hold2 phasegen
++ tr2 tr2_b trk c3o c3o_b c3m s2 refp2_b refn2 pre2_b ramp2 hold2 phasegen
 xint1 vdd 0 vcm vtop inp inn vrefp vrefn vo1 zcd1 vbn vbnc
 + ph1 ph1_b ph2 ph2_b rst tr1 tr1_b s1 inp_on inp_on_b inn_on inn_on_b refp1_b refn1 pre1_b ramp1 hold1 integrator1
 xint2 vdd 0 vcm vtop vo1 vrefp vrefn vo2 zcd2 vbn vbnc
-+ ph1 ph1_b ph2 ph2_b rst tr2 tr2_b c3s c3s_b s2 refp2_b refn2 pre2_b ramp2 hold2 integrator2
++ ph1 ph1_b ph2 ph2_b rst c3o c3o_b tr2 tr2_b trk c3m s2 refp2_b refn2 pre2_b ramp2 hold2 integrator2
 * the quantizer loads vo2 as in the top level, its decisions go nowhere
 xquant vdd 0 vo2 ph1 ph1_b ph2 ph2_b ph2_b q q_b quantizer
 cq q 0 5f
@@ -86,6 +87,7 @@ cdout dout 0 10f
 .tran 0.5u {{{cycles}*tclk+2*tclk+2u}}
 
 .control
+set num_threads=1
 run
 rusage accept rejected trantime
 set wr_singlescale
@@ -121,7 +123,7 @@ INPUTS = {"p": "v(inp)", "n": "v(inn)"}
 def held_outputs(table, stage, phase, vdd):
     """(cycle, held output) of each transfer of one integrator in one phase."""
     time = table["time"]
-    windows = phase_windows(time, table[phase], vdd, time[0], time[-1])
+    windows = phase_windows(time, table[phase], vdd, time[0] + ctgain.INPUT_BEFORE_PHASE, time[-1])
     ends = transfer_ends(time, table[f"v(tr{stage})"], windows, vdd)
     cycles = np.array([cycle_of(rise) for rise, _ in windows])
     return cycles, held_after_transfer(time, table[f"v(vo{stage})"], windows, ends)
@@ -154,13 +156,14 @@ def first_integrator(table, vdd):
 def second_transfers(table, phase, vdd):
     """(cycle, first-integrator output, DAC level, threshold, state after) of one branch's second transfers."""
     time = table["time"]
-    windows = phase_windows(time, table[phase], vdd, time[0], time[-1])
+    windows = phase_windows(time, table[phase], vdd, time[0] + ctgain.INPUT_BEFORE_PHASE, time[-1])
     first_ends = transfer_ends(time, table["v(tr1)"], windows, vdd)
     ends = transfer_ends(time, table["v(tr2)"], windows, vdd)
     state = (held_after_transfer(time, table["v(vo2)"], windows, ends, ctgain.STATE_AFTER_DONE)
              - held_after_transfer(time, table["v(xint2.vx2)"], windows, ends, ctgain.STATE_AFTER_DONE))
-    # C3 follows vo1 until done1 and opens there
-    sampled = (held_after_transfer(time, table["v(vo1)"], windows, first_ends)
+    # C3's top opens one gate after done1, before the ramp stops and C1 leaves the island, which
+    # moves vo1 and vx1 together by tens of mV. The sample is vo1 just before tr1 falls.
+    sampled = (sample(time, table["v(vo1)"], first_ends - C3_SAMPLE_BEFORE_END)
                - sample(time, table["v(vcm)"], first_ends))
     middle = first_ends + 0.5 * (ends - first_ends)
     level = np.where(sample(time, table["v(refp2_b)"], middle) < vdd / 2, DAC_STEP, -DAC_STEP)
@@ -203,7 +206,7 @@ def zcd_timing(table, stage, vdd):
     output = table[f"v(vo{stage})"]
     delays, slopes = [], []
     for phase in ("v(ph1)", "v(ph2)"):
-        windows = phase_windows(time, table[phase], vdd, time[0], time[-1])
+        windows = phase_windows(time, table[phase], vdd, time[0] + ctgain.INPUT_BEFORE_PHASE, time[-1])
         ends = transfer_ends(time, table[f"v(tr{stage})"], windows, vdd)
         downs = crossings(time, island, 0.0, rising=False)
         for (rise, fall), end in zip(windows, ends):
@@ -248,7 +251,7 @@ FLOOR_DECK = """* addsepd conveyor floor: each ramp runs with its island held ab
 .include {netlist}
 
 vdd vdd 0 {{vdd}}
-xbias vdd 0 vbn vbnc vbp tmr_rst timeout bias
+xbias vdd 0 vbn vbnc vbp tmr_rst tmr_rst timeout bias
 vtmr tmr_rst 0 0
 
 * island above the threshold, so the ramp runs to the sink's floor
@@ -266,6 +269,7 @@ cz2 zout2 0 3f
 * read where a ramp started at a phase edge would meet the next edge
 .tran 10n 40u
 .control
+set num_threads=1
 run
 meas tran floor1 find v(vo1) at=40u
 meas tran floor2 find v(vo2) at=40u

@@ -1,6 +1,6 @@
 * addsepd bias reference and stall timer
 
-.subckt bias vdd vss vbn vbnc vbp tmr_rst timeout
+.subckt bias vdd vss vbn vbnc vbp tmr_rst join timeout
 
 * constant-gm core
 xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the unit itself, so vbn needs no extra mirror
@@ -54,7 +54,13 @@ xtk tcap vss tc10 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 * timer capacitor and reset
 * The ramp is compared with the core resistor voltage, so the delay goes as R*C
 * and not as the PTAT unit current.
-xct tcap vss sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6 $ about 2.1 pF for 18 us at 10 nA into 80 mV
+* The first transfer sees both halves (12.5 us at tt, 15.2 us at ss, near 1.3 times the done1
+* deadline) and the second ramp one half (8.3 us at ss), so a stalled second transfer ends a fixed
+* time after its own ramp began. Both halves are joined except during the second ramp, so the
+* common clear empties both.
+xct tcap vss sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8 $ about 0.7 pF, 5.6 us at 10 nA into 80 mV
+xcth tcap2 vss sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8 $ second half
+xths tcap join tcap2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sits near vss, so an nfet passes it
 xtr tcap tmr_rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears tcap in about 3 ns at every corner
 
 * comparator, PMOS pair at about 80 mV
@@ -85,6 +91,7 @@ cw_vres1 vres1 vss 2f $ estimated wire load
 cw_vres2 vres2 vss 2f $ estimated wire load
 cw_vres3 vres3 vss 2f $ estimated wire load
 cw_tcap tcap vss 5f $ estimated wire load, bottom plate sits on vss
+cw_tcap2 tcap2 vss 2f $ estimated wire load
 cw_ctail ctail vss 2f $ estimated wire load
 cw_cmir cmir vss 2f $ estimated wire load
 cw_oa oa vss 2f $ estimated wire load

@@ -1,32 +1,24 @@
 * integrator2: second SeP-D integrator, half the capacitors of the first
 .include conveyor.spice
 .include cmfb.spice
+.include sampler2.spice
 
 .subckt integrator2 vdd vss vcm vtop vo1 vrefp vrefn vo2 zcd2 vbn vbnc
-+ ph1 ph1_b ph2 ph2_b rst tr2 tr2_b c3s c3s_b s2 refp_b refn pre_b ramp hold
++ ph1 ph1_b ph2 ph2_b rst c3o c3o_b tr2 tr2_b trk c3m s2 refp_b refn pre_b ramp hold
 
-* C3 (four units) and Cd2 (three units) share one top plate
-xc31 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54 $ 0.375 pF unit, C3/C4 = 0.5 from equal units
-xc32 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54 $ unit
-xc33 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54 $ unit
-xc34 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54 $ unit
-xcd1 c3t cdb sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54 $ 0.375 pF unit, Cd2/C4 = 0.375 from equal units
-xcd2 c3t cdb sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54 $ unit
-xcd3 c3t cdb sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54 $ unit
+* C3 and Cd2 first, so that a block deck holding the sampler alone draws its mismatch as here
+xsample vdd vss vcm vtop vo1 vx2 vrefp vrefn c3o c3o_b tr2 trk c3m refp_b refn sampler2
 
-* shared top plate: vtop while C3 tracks vo1, island during the transfer
-xtcm c3t c3s vtop vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ top-plate sampling switch, opens at done1
-xtvx c3t tr2 vx2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ onto the second island, 14.7 kOhm
-
-* C3 bottom plate: tracks vo1, vcm during the transfer
-xc3n c3b c3s vo1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tracking TG, 20 kOhm worst over 0.35..1.8 V
-xc3p c3b c3s_b vo1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracking TG, pfet half; off only while vo1 holds its state
-xc3m c3b tr2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 14.7 kOhm at 0.9 V
-
-* Cd2 bottom plate: vcm at rest, DAC reference during the transfer
-xcdm cdb c3s vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rest level of the DAC capacitor
-xrefp cdb refp_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 17.4 kOhm at 1.35 V
-xrefn cdb refn vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5.5 kOhm at 0.45 V
+* designed loss
+* Cl sits across the active C4 for the transfer and leaves at done2 with vx2 on the threshold,
+* taking 1 % of the state within the branch's own transfer. Parked like C3 between transfers.
+* The block runs fit 0.2 to 0.6 % for 0.7 %, so the smaller sizes left sndr_peak without margin.
+xcl clt clb sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 $ about 30 fF, C4 l/(1 - l) for l = 1 %
+xclt clt tr2 vx2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 21 fF needs no more than the smallest switch
+xclbn clb tr2 vo2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output TG
+xclbp clb tr2_b vo2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output TG; standard Vt, vo2 is preset to vdd
+xclpt clt trk vtop vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parked top
+xclpb clb trk vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parked bottom
 
 * C4p, eight 0.375 pF units
 xc4p1 c4pt c4pb sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54 $ 0.375 pF unit of the 3 pF C4p
@@ -65,15 +57,14 @@ xrx vx2 rst vtop vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 ad=0.203 as=0.203 
 xro vo2 rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ reset only
 
 * estimated wire loads, MIM bottom plates at 2 % and top plates at 1 %
-cw_c3b c3b vss 30f
-cw_cdb cdb vss 23f
-cw_c3t c3t vss 26f
 cw_c4pb c4pb vss 60f
 cw_c4pt c4pt vss 30f
 cw_c4nb c4nb vss 60f
 cw_c4nt c4nt vss 30f
 cw_vx2 vx2 vss 8f
 cw_vo2 vo2 vss 20f
+cw_clt clt vss 2f
+cw_clb clb vss 2f
 
 * conveyor, ZCD and CMFB loads on shared nets; their inner nets carry junction capacitance only
 cw_vx2c vx2 vss 3f

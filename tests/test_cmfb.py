@@ -94,3 +94,48 @@ def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(ValueError):
         cmfb.main()
+
+
+def square(time, edges, vdd=1.8):
+    """A logic level that is high between each (rise, fall) pair, with 1 ns edges."""
+    level = np.zeros_like(time)
+    for rise, fall in edges:
+        level += np.clip((time - rise) / 1e-9, 0, 1) - np.clip((time - fall) / 1e-9, 0, 1)
+    return vdd * level
+
+
+def preset_case(zcd_edges):
+    time = np.linspace(0, 20e-6, 200001)
+    transfer = square(time, [(1e-6, 5e-6), (11e-6, 15e-6)])
+    done = square(time, [(1.42e-6, 5e-6), (11.42e-6, 15e-6)])
+    return time, transfer, square(time, zcd_edges), done
+
+
+def test_preset_need_is_the_last_zcd_rise_inside_the_preset():
+    time, transfer, zcd, done = preset_case([(1.1e-6, 3e-6), (11.2e-6, 13e-6)])
+    preset, need, clips = cmfb.preset_figures(time, transfer, zcd, done, 1.8)
+    assert preset == pytest.approx(420e-9, abs=2e-9)
+    assert need == pytest.approx(200e-9, abs=2e-9)
+    assert clips == 0
+
+
+def test_zcd_already_high_needs_nothing_and_a_low_one_is_a_clip():
+    time, transfer, zcd, done = preset_case([(0.5e-6, 3e-6)])
+    preset, need, clips = cmfb.preset_figures(time, transfer, zcd, done, 1.8)
+    assert need == 0
+    assert clips == 1
+
+
+def test_no_zcd_inside_any_preset_fails():
+    time, transfer, zcd, done = preset_case([])
+    with pytest.raises(ValueError):
+        cmfb.preset_figures(time, transfer, zcd, done, 1.8)
+
+
+def test_margin_is_the_smaller_of_the_two_integrators():
+    time, transfer, zcd, done = preset_case([(1.1e-6, 3e-6), (11.2e-6, 13e-6)])
+    _, _, slow_zcd, _ = preset_case([(1.3e-6, 3e-6), (11.1e-6, 13e-6)])
+    table = {"time": time, "v(xdut.tr1)": transfer, "v(xdut.zcd1)": zcd, "v(xdut.xphase.st1d)": done,
+             "v(xdut.tr2)": transfer, "v(xdut.zcd2)": slow_zcd, "v(xdut.xphase.st2d)": done}
+    result = cmfb.preset_margins(table, 1.8)
+    assert result["preset_margin_pct"] == pytest.approx((420 - 300) / 300 * 100, abs=1.5)

@@ -37,6 +37,24 @@ def test_exact_ratio_gives_no_error():
     assert result["offset_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_exact_transfers_leave_no_residual():
+    result = ctgain.figures(both(0.25, 0.25))
+    for name in ("p", "n"):
+        for label in ("zero", "pos", "neg"):
+            assert result[f"residual_{name}_{label}_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_one_disturbed_transfer_shows_in_its_own_residual():
+    cycles, sampled, level, threshold, state = branch(0.25)
+    # 1 mV more on the first positive step, which the mean gain spreads over its four transfers
+    first = np.argmax(sampled > 0)
+    state = state + 1e-3 * (np.arange(state.size) >= first)
+    result = ctgain.figures({"p": (cycles, sampled, level, threshold, state), "n": branch(0.25, sign=-1, seed=4)})
+    assert result["residual_p_pos_mv"] == pytest.approx(0.5, rel=1e-6)
+    for other in ("residual_p_zero_mv", "residual_p_neg_mv", "residual_n_pos_mv"):
+        assert result[other] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_one_percent_high_gain():
     assert ctgain.figures(both(0.2525, 0.25))["gain_error_pct"] == pytest.approx(1.0, rel=1e-4)
 
@@ -242,6 +260,9 @@ def test_synthetic_record_gives_its_gains_offset_and_leak(tmp_path, monkeypatch,
     mean_gain = np.mean([TRUTH[name][sign] for name in ("p", "n") for sign in ("pos", "neg")])
     offset = 1e3 * (TRUTH["p"]["drift"] - TRUTH["n"]["drift"]) / mean_gain
     assert printed["offset_mv"] == pytest.approx(offset, abs=1e-3)
+    for name in ("p", "n"):
+        for label in ("zero", "pos", "neg"):
+            assert printed[f"residual_{name}_{label}_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_synthetic_record_without_threshold_fails(tmp_path, monkeypatch):

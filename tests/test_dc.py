@@ -206,3 +206,70 @@ def test_run_header_comes_from_the_run_deck(tmp_path, monkeypatch):
     (tmp_path / "run.sp").write_text("* run at ss\n.param vdd=1.71\n")
     with pytest.raises(ValueError):
         dc.run_header(tmp_path, tmp_path / "other")
+
+
+def post_folder(tmp_path, monkeypatch, seed):
+    """A dc run folder for the post script, its table the synthetic run with a density of 0.75."""
+    (tmp_path / "run.log").write_text("Accepted timepoints = 324000\nTransient analysis time = 1620\n")
+    (tmp_path / "run.sp").write_text("* dc at tt\nxdut a b inverter\n.subckt inverter a b\n"
+                                     "xn b a 0 0 sky130_fd_pr__nfet_01v8\nxp b a 1 1 sky130_fd_pr__pfet_01v8\n.ends\n")
+    monkeypatch.setattr(dc, "read_table", lambda path, names: synthetic(pattern_with_ones(96), 5e-6, 15e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    if seed is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_mismatch_sample_prints_no_model_figures(tmp_path, monkeypatch, capsys):
+    post_folder(tmp_path, monkeypatch, "20001")
+
+    def refused(*_):
+        raise AssertionError("the model's block runs ran for a mismatch sample")
+
+    monkeypatch.setattr(dc, "agreement", refused)
+    dc.run(dc.main, "dc")
+    out = capsys.readouterr().out
+    figures = printed(out)
+    assert figures["density"] == pytest.approx(0.75)
+    assert figures["mosfets"] == 2
+    assert not {"model_density", "density_error", "model_offset_mv"} & set(figures)
+    assert "# no model comparison in mismatch sample 20001" in out
+
+
+def test_corner_run_compares_the_model_over_the_window(tmp_path, monkeypatch, capsys):
+    post_folder(tmp_path, monkeypatch, "")
+    model_bits = np.array(pattern_with_ones(64))
+    monkeypatch.setattr(dc.modelparams, "fit_model", lambda work, header, netlist, temp: (
+        {"drift1_p": 0.0, "drift1_n": 0.0, "g1u_p": 0.25, "g1u_n": 0.25}, work / "model.params"))
+    monkeypatch.setattr(dc.modelrun, "dc_bits", lambda work, parameters, offset, cycles: model_bits)
+    monkeypatch.setattr(dc, "run_header", lambda folder, work: tmp_path / "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    dc.run(dc.main, "dc")
+    out = capsys.readouterr().out
+    figures = printed(out)
+    assert figures["density"] == pytest.approx(0.75)
+    assert figures["model_density"] == pytest.approx(0.5)
+    assert figures["density_error"] == pytest.approx(0.25)
+    assert "no model comparison" not in out
+
+
+@pytest.mark.parametrize("seed", [None, "x", "0", "-3"])
+def test_unread_seed_fails(tmp_path, monkeypatch, seed):
+    post_folder(tmp_path, monkeypatch, seed)
+    with pytest.raises(SystemExit) as stop:
+        dc.run(dc.main, "dc")
+    assert stop.value.code == 1
+
+
+def test_seed_reading():
+    assert dc.mismatch_seed("") is None
+    assert dc.mismatch_seed(" 20003\n") == 20003
+    with pytest.raises(ValueError):
+        dc.mismatch_seed("three")

@@ -3,7 +3,9 @@
 vdd vdd 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 vrst tmr_rst 0 pulse(0 {vdd} 2u 1n 1n 30n 39.06u)
-xdut vdd 0 vbn vbnc vbp tmr_rst timeout bias
+* both halves of the timer capacitor for two cycles, one half in the third
+vjoin join 0 pwl(0 {vdd} 80.11u {vdd} 80.111u 0)
+xdut vdd 0 vbn vbnc vbp tmr_rst join timeout bias
 
 * unit loads at Vds = 0.9 V
 vload_n dn 0 0.9
@@ -38,12 +40,14 @@ meas tran isupply avg i(vdd) from=41.09u to=80.15u
 meas tran t_timer trig v(tmr_rst) val=0.85 fall=2 targ v(timeout) val=0.85 rise=1 td=41.1u
 meas tran t_reset trig v(tmr_rst) val=0.85 rise=3 targ v(xdut.tcap) val=0.005 fall=1 td=80.1u
 meas tran t_clear trig v(tmr_rst) val=0.85 rise=3 targ v(timeout) val=0.85 fall=1 td=80.1u
+meas tran t_timer2 trig v(tmr_rst) val=0.85 fall=3 targ v(timeout) val=0.85 rise=1 td=80.2u
 
 let iunit = -iload_n * 1e9
 let iunitp = iload_p * 1e9
 let icasc = -iload_c * 1e9
 let ibias = -isupply * 1e6
 let timer = t_timer * 1e6
+let timer2 = t_timer2 * 1e6
 let reset = t_reset * 1e9
 let clear = t_clear * 1e9
 echo "iunit_na = $&iunit"
@@ -52,6 +56,7 @@ echo "icasc_na = $&icasc"
 echo "vcasc_v = $&vcasc"
 echo "ibias_ua = $&ibias"
 echo "timer_us = $&timer"
+echo "timer2_us = $&timer2"
 echo "treset_ns = $&reset"
 echo "tclear_ns = $&clear"
 .endc

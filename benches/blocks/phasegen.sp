@@ -15,9 +15,9 @@ vclk clk 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tper/2 - tedge} {tper})
 vrst rst_n 0 pwl(0 0 70u 0 70.005u {vdd})
 
 xdut vdd 0 clk rst_n zcd1 zcd2 timeout y1 y1_b
-+ ph1 ph1_b ph2 ph2_b rst tmr_rst dout
++ ph1 ph1_b ph2 ph2_b rst tmr_rst tmr_clr tmr_join dout
 + tr1 tr1_b s1 inp_on inp_on_b inn_on inn_on_b refp1_b refn1 pre1_b ramp1 hold1
-+ tr2 tr2_b c3s c3s_b s2 refp2_b refn2 pre2_b ramp2 hold2 phasegen
++ tr2 tr2_b trk c3o c3o_b c3m s2 refp2_b refn2 pre2_b ramp2 hold2 phasegen
 
 * stand-in islands
 * Each island is pulled to 0.45 V in the gap, standing in for the charge that the next
@@ -44,8 +44,8 @@ bz2 zraw2 0 v = vdd*0.5*(1 + tanh((v(vx2) - 0.9)/0.5m))
 rz2 zraw2 zcd2 5k
 cz2 zcd2 0 1p
 
-* stall timer, 15 us after tmr_rst falls
-btimer 0 tcap i = lo(v(tmr_rst))*0.1u - hi(v(tmr_rst))*v(tcap)/1k
+* stall timer, 15 us after tmr_clr falls
+btimer 0 tcap i = lo(v(tmr_clr))*0.1u - hi(v(tmr_clr))*v(tcap)/1k
 ctimer tcap 0 1p
 rtimer tcap 0 1g
 .ic v(tcap)=0
@@ -68,10 +68,14 @@ by1b y1_b 0 v = vdd - v(y1)
 bov1 0 ov1 i = 1m*hi(v(tr1))*hi(v(s1))
 bov2 0 ov2 i = 1m*hi(v(tr1))*hi(v(inp_on))
 bov3 0 ov3 i = 1m*hi(v(tr1))*hi(v(inn_on))
-bov4 0 ov4 i = 1m*hi(v(tr2))*hi(v(c3s))
+bov4 0 ov4 i = 1m*hi(v(tr2))*hi(v(trk))
 bov5 0 ov5 i = 1m*lo(v(refp1_b))*hi(v(refn1))
 bov6 0 ov6 i = 1m*lo(v(refp2_b))*hi(v(refn2))
 bov7 0 ov7 i = 1m*hi(v(ph1))*hi(v(ph2))
+* C3 bottom on vo1 and vcm together, counted once vo1 floats after done1
+bov8 0 ov8 i = 1m*hi(v(c3o))*hi(v(c3m))*hi(v(xdut.done1))
+* C3 bottom on vcm while its top still holds the sample on vtop, from done1 to done2
+bov9 0 ov9 i = 1m*hi(v(trk))*hi(v(c3m))*hi(v(xdut.done1))*lo(v(xdut.done2))
 cov1 ov1 0 1p
 cov2 ov2 0 1p
 cov3 ov3 0 1p
@@ -79,6 +83,8 @@ cov4 ov4 0 1p
 cov5 ov5 0 1p
 cov6 ov6 0 1p
 cov7 ov7 0 1p
+cov8 ov8 0 1p
+cov9 ov9 0 1p
 rov1 ov1 0 1t
 rov2 ov2 0 1t
 rov3 ov3 0 1t
@@ -86,6 +92,8 @@ rov4 ov4 0 1t
 rov5 ov5 0 1t
 rov6 ov6 0 1t
 rov7 ov7 0 1t
+rov8 ov8 0 1t
+rov9 ov9 0 1t
 
 * Gear and a tight reltol keep the flip-flop latches from flipping inside a long time step,
 * which the default trapezoidal settings allowed here.
@@ -137,7 +145,9 @@ meas tran o4 find v(ov4) at=$&tend
 meas tran o5 find v(ov5) at=$&tend
 meas tran o6 find v(ov6) at=$&tend
 meas tran o7 find v(ov7) at=$&tend
-let bbm_violations = (o1 gt 0.01) + (o2 gt 0.01) + (o3 gt 0.01) + (o4 gt 0.01) + (o5 gt 0.01) + (o6 gt 0.01) + (o7 gt 0.01)
+meas tran o8 find v(ov8) at=$&tend
+meas tran o9 find v(ov9) at=$&tend
+let bbm_violations = (o1 gt 0.01) + (o2 gt 0.01) + (o3 gt 0.01) + (o4 gt 0.01) + (o5 gt 0.01) + (o6 gt 0.01) + (o7 gt 0.01) + (o8 gt 0.01) + (o9 gt 0.01)
 
 * pulses on the preset and ramp controls
 * Ten phases follow the reset, each with exactly one preset and one ramp per integrator.

@@ -34,11 +34,11 @@ noise of that shared conveyor land equally on both branches and cancel in the di
 `signoff` is the project's sign-off tool and judges these rows from `signoff/addsepd.toml` and
 `signoff/integrator1.toml`. Only a last line of SIGNOFF PASS is signed off, and a run whose only
 failures stand in `signoff/pending` ends SIGNOFF OPEN. The items in `signoff/pending` now are the
-project's own (the run cost, the noise stretch goal and one fault of signoff itself), which
-signoff does not judge. The figures below are from the CI run of 2026-12-24 (`.ci/run` on a fresh
-clone of commit 1fe4f3e, which runs `make check`), in which both configurations ended SIGNOFF
-PASS. A second CI run on commit 32f4080 (bench scripts tidied, no circuit change) ended the same
-way with the same figures. The first integrator is simulated from its extracted layout
+project's own (the run cost, the noise stretch goal, the second integrator's differential-to-common-mode
+conversion, the MOSFET budget of the next step and one fault of signoff itself), which signoff
+does not judge. The figures below are from the CI run of 2026-12-24 (`.ci/run` on a fresh clone of
+commit 0e2b113, which runs `make check`), in which both configurations ended SIGNOFF PASS with
+both planted faults of each caught. The first integrator is simulated from its extracted layout
 (capacitance only) in every bench that includes it, and every other block from its schematic with
 estimated wire loads. The model rows use the real-number model with parameters from block runs at
 the same corner (the first integrator extracted). The datasheet (doc/datasheet.md) holds the same
@@ -46,19 +46,19 @@ table with the margins.
 
 | Row | Limit | tt | ss | ff | From |
 | --- | --- | --- | --- | --- | --- |
-| density_tt | 0.73 to 0.77 at tt | 0.742 | | | dc, extracted |
-| density | 0.73 to 0.77 | 0.742 | 0.742 | 0.742 | dc, extracted |
-| density_mismatch | 0.73 to 0.77, 4 samples at tt | 0.742 in every sample | | | dc, extracted |
-| ct_gain_error | at most 1 % | 0.150 % | 0.203 % | 0.112 % | ctgain, extracted |
+| density_tt | 0.73 to 0.77 at tt | 0.750 | | | dc, extracted |
+| density | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | dc, extracted |
+| density_mismatch | 0.73 to 0.77, 4 samples at tt | 0.750 in every sample | | | dc, extracted |
+| ct_gain_error | at most 1 % | 0.029 % | 0.341 % | 0.075 % | ctgain, extracted |
 | noise | at most 40 uV rms, ss at 85 C | | 25.5 uV rms | | noise, schematic estimate |
 | noise_stretch | at most 20 uV rms (stretch) | | 25.5 uV rms (missed) | | noise, schematic estimate |
-| power | at most 20 uW at tt | 2.23 uW | (1.74 uW) | (3.42 uW) | dc, extracted |
-| sndr_peak | at least 70 dB | 70.72 dB | 70.73 dB | 70.30 dB | model |
-| sfdr | at least 80 dBc (stretch) | 83.2 dBc | 83.6 dBc | 83.6 dBc | model |
-| model_agreement | within 0.016 | 0 (0.742 both) | 0 | 0 | model against dc |
-| test_count_zero | 506 to 518, 8 samples at tt | 513 to 515 | | | model with the controller |
-| test_count_quarter | 634 to 646, 8 samples at tt | 638 to 639 | | | model with the controller |
-| cm_settle | at most 16 cycles | 9 | 8 | 9 | cmfb, extracted |
+| power | at most 20 uW at tt | 2.07 uW | (1.60 uW) | (3.28 uW) | dc, extracted |
+| sndr_peak | at least 70 dB | 70.75 dB | 70.62 dB | 70.53 dB | model |
+| sfdr | at least 80 dBc (stretch) | 83.6 dBc | 83.5 dBc | 84.1 dBc | model |
+| model_agreement | within 0.016 | 0 (0.750 both) | 0 | 0 | model against dc |
+| test_count_zero | 506 to 518, 8 samples at tt | 510 to 513 | | | model with the controller |
+| test_count_quarter | 634 to 646, 8 samples at tt | 640 to 641 | | | model with the controller |
+| cm_settle | at most 16 cycles | 6 | 8 | 9 | cmfb, extracted |
 | bias_startup | at most 50 us | 14.0 us | 15.8 us | 12.2 us | startup, extracted |
 | logic_bench | 0 failures | 0 | | | logic, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus |
@@ -67,21 +67,31 @@ table with the margins.
 | flow_hold_slack | at least 0 ns | 0.213 ns | | | flow |
 
 The power at ss and ff is printed beside the row, which the specification sets at tt. The dc runs
-also give the latest done after the phase edge (done1 3.87, 4.96 and 3.13 us and done2 7.31, 9.69
-and 6.39 us at tt, ss and ff, up to 5.17 and 9.71 us under mismatch) and keep the held outputs
-within 0.46 to 1.35 V (vo1) and 0.54 to 1.24 V (vo2) at every corner and sample. At tt the
+also give the latest done after the phase edge (done1 4.04, 4.82 and 3.24 us and done2 7.55, 8.92
+and 6.51 us at tt, ss and ff, up to 5.52 and 10.25 us under mismatch) and keep the held outputs
+within 0.57 to 1.24 V (vo1) and 0.61 to 1.18 V (vo2) at every corner and sample. At tt the
 modulator draws 1.41 uW from vcm and 0.018 uW from vrefp, and returns 0.72 uW into vrefn, most of
 it the island divider's 1.8 uA. The model bench's block runs give an input-referred offset of
-4.19, 3.43 and 4.16 mV at tt, ss and ff, and the ctgain runs -1.03, -0.09 and -0.44 mV, with a
-stand-in for the second integrator's C3. The ideal loop, run by the same bench with the same
-method, peaks at 70.14 dB at -1.75 dBFS.
+0.27, -0.45 and 0.21 mV at tt, ss and ff, and the ctgain runs -0.32, 0.06 and 0.35 mV; they fit
+the first integrator's state leak at +0.06 and -0.08 % a cycle (p and n branch) at tt, -0.06 and
++0.04 % at ss and +0.03 and -0.01 % at ff, where ctgain holds 100.035, 99.907 and 99.960 % of its
+state a cycle. The second integrator's designed loss (1 %) fits at 0.74 to 1.32 %. The ideal
+loop, run by the same bench with the same method, peaks at 70.14 dB at -1.75 dBFS, and the fitted
+model peaks at -1.75 dBFS at every corner. In the dc runs, the second integrator's common mode
+takes -0.14, -0.87 and -0.22 % of each differential step at tt, ss and ff and -0.11 to -0.16 % in
+the mismatch samples (`python3 -m measure.cmconversion` on their run folders,
+doc/notes/cm-conversion.md); the 0.4 % aimed at is missed at ss.
 
 Overload, common-mode upsets and the crossings of the ranges are run outside CI (`make overload`,
-`make cmupset`, `make crossings`). On the design as committed, at ss, a 1.0 V differential step
-recovered 8 cycles after the input returned and a 0.9 V upset of either common mode settled within
-12 cycles (doc/notes/overload-recovery.md), and every row held at the four crossings of the ranges
-(doc/notes/crossings.md). The model runs the same step at every corner (0 cycles by the rule of
-doc/notes/sndr-method.md).
+`make cmupset`, `make crossings`). On the rebuilt sequencer (commit c6b94cc), a 1.0 V differential
+step recovered 9 and 10 cycles after the input returned at ss and ff, and a 0.9 V upset of either
+common mode settled within 13 cycles at ss and ff, one of them through two stalled first transfers
+(doc/notes/overload-recovery.md). The later commits (seven MOSFETs fewer, the input switch after
+s1, the preset resistor from tr1) repeated only the first-integrator upset at ss (9 cycles, commit
+558d462). `make crossings` was last run as a whole on commit b9013c9, before the rebuild
+(doc/notes/crossings.md); since the rebuild its cmfb bench at ss_passives_low has been run alone
+(preset margin 31.5 %, cm_settle 10 cycles, doc/notes/preset-delay-current.md). The model runs
+the same step at every corner (0 cycles by the rule of doc/notes/sndr-method.md).
 
 ## How it works
 
@@ -96,26 +106,32 @@ integrator's feedback is delayed by one more cycle than in a plain second-order 
 quantizer only decides once both branches of the second integrator are done. It holds each
 branch's vo2 on its own capacitor as that branch's phase ends and decides on the fall of phase 2.
 
-A transfer presets its conveyor output to vdd for a fixed time (about 320 ns at tt, from an RC
+A transfer presets its conveyor output to vdd for a fixed time (about 420 ns at tt, from an RC
 delay), which lifts the island above the threshold, and then sinks a constant current (1.0 uA in
 the first integrator, 0.6 uA in the second) until the ZCD sees the island cross its threshold.
-The first transfer of each phase starts at the phase edge, and the second starts when the first
-is done and C3 has taken its sample, so the sequence is self-timed from the two ZCDs. A ZCD that
-already reads below the threshold after the preset ends the transfer at once, a clean clip at
-vdd. A timer from the bias current ends a first transfer that stalls.
+The first transfer of each phase starts at the phase edge. C3 samples vo1 120 ns after the first
+trip, and the second transfer starts at once after the sample, so the sequence is self-timed
+from the two ZCDs. Every break-before-make step comes from the order of the gates, not from a
+delay. A ZCD that already reads below the threshold after the preset ends the transfer at once,
+a clean clip at vdd. A timer from the bias current ends a transfer that stalls, a first one after
+about 15 us at ss and a second one about 8 us after its ramp began (doc/notes/second-stall.md).
 
 Every capacitor joins an island only for its own transfer, and both plates of the integrating
-capacitors are switched, so the idle branch's charge floats untouched. The top plates of the
-sampling capacitors sample vtop (0.82 V, from the islandref divider between vcm and vrefn), which
-sets where the islands rest. The NMOS island switches stop passing the preset lift near 1.05 V at
-ss, so the islands must rest well below that. C3's bottom plate rides vo1 through the first
-preset and ramp while its top plate sits on vtop, so the divider is kept at 38 kOhm and its
-offset settles within each ramp (doc/notes/vtop-c3-coupling.md). It draws about 1.8 uA from vcm
-into vrefn. The common mode of each integrator is held by its own loop: a
-sense capacitor rides on vo during the transfer, dumps into a small OTA integrator, and a hold
-passes the result to the ZCD threshold once per cycle. The threshold step moves vo at once, which
-damps that loop, and it settles an upset of 0.3 to 0.4 V in six or seven cycles (cmfb at tt, ss and
-ff).
+capacitors are switched, so the idle branch's charge floats untouched. Between transfers C3 and
+Cd2 are parked, C3's top on vtop and both bottom plates on vcm, and C3's bottom goes back to vo1
+only in the gap before the next preset drives vo1. A C3 that returned to the floating vo1 at
+done2 used to take about 1 % of the first integrator's state a cycle
+(doc/notes/vtop-c3-coupling.md). The second integrator loses 1 % of its state a transfer by
+design, through a 30 fF capacitor across C4 for the transfer, which gives the SNDR row its
+margin at no cost in DC gain (doc/notes/sequencer-rebuild.md). The top plates of the sampling
+capacitors sample vtop (0.82 V, from the islandref divider between vcm and vrefn), which sets
+where the islands rest. The NMOS island switches stop passing the preset lift near 1.05 V at ss,
+so the islands must rest well below that. C3's bottom plate rides vo1 through the first preset
+and ramp while its top plate sits on vtop, so the divider is kept at 38 kOhm and its offset
+settles within each ramp. It draws about 1.8 uA from vcm into vrefn. The common mode of each
+integrator is held by its own loop: a sense capacitor rides on vo during the transfer, dumps
+into a small OTA integrator, and a hold passes the result to the ZCD threshold once per cycle.
+The threshold step moves vo at once, which damps that loop.
 
 The common-mode rejection at low frequency is set by the half-cycle between the two branches'
 sampling instants, about 38 dB at 50 Hz (the model gives 39.1 dB at tt).
@@ -156,11 +172,14 @@ Only the difference of the two branches' zero-input steps enters z, because the 
 loops hold the common part. The block run's fits leave out transfers whose held output sits on a
 rail. The model bench (`benches/model.py`) makes these runs, then the SNDR sweep of the ideal
 loop and of the fitted model (measure/sweep.py and measure/spectrum.py, method in
-doc/notes/sndr-method.md), the 1.0 V overload step and the common-mode rejection. The dc bench's
-post script makes the same block runs and runs the model over the dc run's 160 cycles for
-`density_error`. The testcount bench adds the divider run of the testmux (measure/divider.py) and
-runs one whole production test of each kind with the controller in Icarus
-(`model/tb_testcount.sv`).
+doc/notes/sndr-method.md), the 1.0 V overload step and the common-mode rejection. At each corner
+the dc bench's post script makes the same block runs and runs the model over the dc run's 160
+cycles for `density_error`. The model_agreement row is not judged under mismatch, so a mismatch
+sample prints the transistors' figures only and makes no block runs. The testcount bench adds the
+divider run of the testmux (measure/divider.py) and runs one whole production test of each kind
+with the controller in Icarus (`model/tb_testcount.sv`). The block run stays at 14 cycles because
+a shorter one moves the fitted parameters by more than they differ between corners
+(doc/notes/block-run-cycles.md).
 
 ## Waveforms
 
@@ -186,21 +205,21 @@ The datasheet's model plots come from `doc/model_plots.py` on the same run's mod
 | Block | File | Function | MOSFETs |
 | --- | --- | --- | --- |
 | First integrator | spice/integrator1.spice | C1 (2 x 0.75 pF), C2p and C2n (8 x 0.75 pF each), switches, conveyor, CMFB | 47 |
-| Second integrator | spice/integrator2.spice | C3 (4 x 0.375 pF), Cd2 (3 x 0.375 pF), C4p and C4n (8 x 0.375 pF each), switches, conveyor, CMFB | 47 |
+| Second integrator | spice/integrator2.spice, spice/sampler2.spice | C3 (4 x 0.375 pF) and Cd2 (3 x 0.375 pF) with their switches (sampler2), C4p and C4n (8 x 0.375 pF each), loss capacitor, switches, conveyor, CMFB | 52 |
 | Charge conveyor | spice/conveyor.spice | ZCD, cascode ramp sink, preset switch | 21 (in each integrator) |
 | ZCD | spice/zcd.spice | two-stage comparator, cascoded NMOS input pair | 9 (in each conveyor) |
 | CMFB | spice/cmfb.spice | sense capacitor, OTA integrator, hold | 10 (in each integrator) |
 | Quantizer | spice/quantizer.spice | a hold capacitor a branch, StrongARM latch, SR latch | 38 |
-| Bias | spice/bias.spice | constant-gm reference with res_high_po, start-up, cascode bias, stall timer | 36 |
-| Phase generator | spice/phasegen.spice | sky130_fd_sc_hd cells and RC delays: phases, sequencers, DAC history, output register | 257 |
+| Bias | spice/bias.spice | constant-gm reference with res_high_po, start-up, cascode bias, stall timer | 37 |
+| Phase generator | spice/phasegen.spice | sky130_fd_sc_hd cells and RC delays: phases, sequencers, DAC history, output register | 273 |
 | Test input | spice/testmux.spice | normal path, zero and quarter-scale divider (held in normal mode) | 26 |
 | Island level | spice/islandref.spice | res_high_po divider for vtop, 2 pF decoupling | 0 |
-| Top | spice/addsepd.spice | the modulator | 451 |
+| Top | spice/addsepd.spice | the modulator | 473 |
 
 The MOSFET counts include the standard cells' transistors and come from `measure/devices.py` on
-the dc deck of the CI run of 2026-12-24 with the schematic cells of a `--schematic` startup run at
-tt. The drawn first integrator splits its ZCD input pair and cascodes into halves, so its
-extracted netlist has 51 and the dc run counts 455. Sizes are derived by `sizing/gmid.py` (gm/ID tables from ngspice
+spice/addsepd.spice with the standard cells of a model run. The drawn first integrator splits its
+ZCD input pair and cascodes into halves, so its extracted netlist has 51, and the dc run of commit
+558d462 counted 473 (469 in the schematic then, 473 now, with the s1 inverter of the input switch). Sizes are derived by `sizing/gmid.py` (gm/ID tables from ngspice
 sweeps), `sizing/conveyor.py` (ZCD and ramp sink) and `sizing/switches.py` (every switch, from
 on-resistance at ss and off-leakage at ff). `make sizing` reruns them.
 
@@ -374,32 +393,38 @@ unit, so the ratio C1/C2 holds within 0.05 %. The picture is a generated file, d
 
 | Figure | tt | ss | Budget |
 | --- | --- | --- | --- |
-| MOSFETs in the modulator, standard cells included (schematic) | 451 | 451 | under 450 |
-| Accepted timepoints a cycle, dc run | 3,267 | 3,325 | 1,600 |
-| Milliseconds a timepoint, dc run | 3.95 | 3.95 | |
-| Wall time of one dc run (162 cycles, one core), its post script included | 38 min | 39 min | under 15 min at ss |
-| Wall time of the dc post script (block runs and the model) | about 3.5 min | | |
-| Wall time of ctgain (21 cycles) | 7 min | | |
-| Wall time of cmfb (36 cycles) | 7 min | | |
-| Wall time of startup (120 us) | 0.5 min | | |
-| Wall time of model (block runs, two SNDR sweeps, step, common mode) | 4 min | | |
-| Wall time of testcount (block runs, divider, two tests), per sample | 3.5 min | | |
-| Wall time of noise, logic and flow | under 1 s, 2 s and 98 s | | |
-| Wall time of CI (`.ci/run`, eight cores) | 52.5 min (67.5 min in the second run) | | 45 min |
+| MOSFETs in the modulator, standard cells included (dc netlist) | 475 | 475 | under 480 |
+| Accepted timepoints a cycle, dc run | 3,307 | 3,339 | 1,600 |
+| Milliseconds a timepoint, dc run | 5.39 | 5.31 | |
+| Wall time of CI (`.ci/run`, eight cores, empty HOME, fresh clone) | 77.6 min | | 60 min |
+| CPU time of CI | 506 min | | |
 
-The figures are from the CI run of 2026-12-24 on commit 1fe4f3e. Its seven dc runs shared the
-eight cores with one other run at a time, and integrator1's configuration ran beside them on its
-own core. signoff's addsepd run took 47 minutes for its rows and 4.5 minutes for its faults, and
-integrator1's run about 20 minutes. The KLU solver and device bypass (doc/notes/run-cost.md)
-halved the time a timepoint takes against the CI run of 2026-12-23 (7.9 to 8.3 ms), while the
-count a cycle stayed where it was. A second CI run on commit 32f4080, after the bench scripts were
-tidied, gave every figure and timepoint count the same, but at 5.05 ms a timepoint, and took
-67.5 minutes. The machine moves the wall time by about a quarter. The run is over its budget and the
-item stands in `signoff/pending` (doc/notes/run-cost.md). Most timepoints go to the events of the
-phase generator, the done latches and the ZCD outputs, not to the ramps. `make accuracy` compares
-the ends of every transfer of a 12-cycle run at the project's tolerances with a tight reference
-(reltol 1e-5, 5 ns maximum step). It runs outside CI, and at ss with the solver options below it
-agreed within 0.25 mV (doc/notes/run-cost.md).
+These are from the CI run of commit 0e2b113 (2026-12-24), whose dc runs took 4.9 to 5.6 ms a
+timepoint on this machine. Per bench, over every ngspice run of both configurations
+(`python3 -m measure.costtable build/signoff/addsepd build/signoff/integrator1`, a generated
+table; the dc row includes the block runs of its post script, the model row those of the planted
+Cd2 fault, and "untimed" logs print their timepoints but not their transient time):
+
+| Bench | ngspice runs | Accepted timepoints | Transient CPU | ms a timepoint |
+| --- | --- | --- | --- | --- |
+| dc | 19 | 4,069,206 | 342.0 min (9 untimed) | n/a |
+| testcount | 40 | 964,812 | 38.5 min (24 untimed) | n/a |
+| model | 24 | 672,167 | 25.8 min (18 untimed) | n/a |
+| ctgain | 5 | 580,879 | 53.2 min | 5.49 |
+| cmfb | 3 | 340,195 | 27.2 min | 4.79 |
+| startup | 3 | 23,919 | 1.2 min | 3.10 |
+| noise | 1 | 1 | 0.0 min (1 untimed) | n/a |
+| all | 95 | 6,651,179 | 487.8 min | |
+
+The runs other than the seven dc transients add up to about 2.9 million timepoints, against
+about 1.1 million for two dc runs, so that target is missed too. The block run of the model
+(14 cycles) and ctgain (21 cycles) were not cut, because every shorter pattern moved the fits
+(doc/notes/block-run-cycles.md, doc/notes/ctgain-cycles.md). The whole-modulator count a cycle
+is about where it was before the sequencer rebuild, for the reasons in doc/notes/run-cost.md, and
+the item stays in `signoff/pending`. `make accuracy` compares the ends of every transfer of a
+12-cycle run at the project's tolerances with a tight reference (reltol 1e-5, 5 ns maximum step).
+It runs outside CI. On commit 0e2b113 at ss it agreed within 0.26 mV (first integrator) and
+2.99 mV (second) against limits of 4 and 9 mV, at 3,169 timepoints a cycle (build/accuracy).
 
 Every bench runs with method=gear, reltol=1e-4 and trtol=1, with the KLU solver and device
 bypass. Looser settings let latches of the standard cells flip inside a time step and misplace

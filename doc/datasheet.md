@@ -47,19 +47,19 @@ named below the table.
 
 | Row | Limit | tt | ss | ff | Margin | From |
 | --- | --- | --- | --- | --- | --- | --- |
-| density_tt | 0.73 to 0.77 at tt | 0.742 | | | 0.012 | dc, extracted |
-| density | 0.73 to 0.77 | 0.742 | 0.742 | 0.742 | 0.012 | dc, extracted |
-| density_mismatch | 0.73 to 0.77, 4 samples at tt | 0.742 in every sample | | | 0.012 | dc, extracted |
-| ct_gain_error | at most 1 % | 0.150 % | 0.203 % | 0.112 % | 0.80 % | ctgain, extracted |
+| density_tt | 0.73 to 0.77 at tt | 0.750 | | | 0.020 | dc, extracted |
+| density | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.020 | dc, extracted |
+| density_mismatch | 0.73 to 0.77, 4 samples at tt | 0.750 in every sample | | | 0.020 | dc, extracted |
+| ct_gain_error | at most 1 % | 0.029 % | 0.341 % | 0.075 % | 0.66 % (ss) | ctgain, extracted |
 | noise | at most 40 uV rms, ss at 85 C | | 25.5 uV rms | | 14.5 uV | noise, schematic estimate |
 | noise_stretch | at most 20 uV rms (stretch) | | 25.5 uV rms (missed) | | -5.5 uV (stretch) | noise, schematic estimate |
-| power | at most 20 uW at tt | 2.23 uW | (1.74 uW) | (3.42 uW) | 17.8 uW | dc, extracted |
-| sndr_peak | at least 70 dB | 70.72 dB | 70.73 dB | 70.30 dB | 0.30 dB (ff) | model |
-| sfdr | at least 80 dBc (stretch) | 83.2 dBc | 83.6 dBc | 83.6 dBc | 3.2 dB (tt) | model |
-| model_agreement | density within 0.016 of the transistors' | 0 (0.742 both), 0 in every mismatch sample | 0 | 0 | 0.016 | model against dc, extracted |
-| test_count_zero | 506 to 518, 8 samples at tt | 513 to 515 | | | 3 counts (sample 3 and 8) | model with the controller, untrimmed |
-| test_count_quarter | 634 to 646, 8 samples at tt | 638 to 639 | | | 4 counts (samples 4 and 7) | model with the controller, untrimmed |
-| cm_settle | at most 16 cycles | 9 | 8 | 9 | 7 cycles | cmfb, extracted |
+| power | at most 20 uW at tt | 2.07 uW | (1.60 uW) | (3.28 uW) | 17.9 uW | dc, extracted |
+| sndr_peak | at least 70 dB | 70.75 dB | 70.62 dB | 70.53 dB | 0.53 dB (ff) | model |
+| sfdr | at least 80 dBc (stretch) | 83.6 dBc | 83.5 dBc | 84.1 dBc | 3.5 dB (ss) | model |
+| model_agreement | density within 0.016 of the transistors' | 0 (0.750 both) | 0 | 0 | 0.016 | model against dc, extracted |
+| test_count_zero | 506 to 518, 8 samples at tt | 510 to 513 | | | 4 counts (sample 8) | model with the controller, untrimmed |
+| test_count_quarter | 634 to 646, 8 samples at tt | 640 to 641 | | | 5 counts (samples 1, 2, 4, 5 and 7) | model with the controller, untrimmed |
+| cm_settle | at most 16 cycles | 6 | 8 | 9 | 7 cycles (ff) | cmfb, extracted |
 | bias_startup | at most 50 us | 14.0 us | 15.8 us | 12.2 us | 34.2 us (ss) | startup, extracted |
 | logic_bench | 0 failures | 0 | | | | logic, Icarus, RTL |
 | logic_reset | 0 unknown outputs | 0 | | | | logic, Icarus, RTL and gate netlist |
@@ -67,28 +67,38 @@ named below the table.
 | flow_setup_slack | at least 0 ns | 11,717.6 ns | | | | flow, slow and fast with 5 % derate |
 | flow_hold_slack | at least 0 ns | 0.213 ns | | | | flow, slow and fast with 5 % derate |
 
-All figures are from the CI run of 2026-12-24 (`.ci/run` on a fresh clone of commit 1fe4f3e, which
-runs `make check`), in which signoff/addsepd.toml and signoff/integrator1.toml both ended SIGNOFF
-PASS, with both planted faults of each caught. A second CI run on commit 32f4080
-(bench scripts tidied, no circuit change) gave the same figures. The power at ss and ff is printed beside the row,
-which the specification sets at tt. The sfdr and noise_stretch rows are stretch goals and gate
-nothing.
+All figures are from the CI run of 2026-12-24 (`.ci/run` on a fresh clone of commit 0e2b113, which
+runs `make check`, 77.6 minutes on eight cores), in which signoff/addsepd.toml and
+signoff/integrator1.toml both ended SIGNOFF PASS, with both planted faults of each caught. The
+power at ss and ff is printed beside the row, which the specification sets at tt. The sfdr and
+noise_stretch rows are stretch goals and gate nothing; the model's SFDR is read at its peak-SNDR
+amplitude, -1.75 dBFS at every corner. The model_agreement row compares the model with the
+transistors at tt, ss and ff; under mismatch the dc bench prints the density alone (0.750 in
+every sample) and makes no comparison there.
+
+The rows that moved with the sequencer rebuild (doc/notes/sequencer-rebuild.md): the density went
+from 0.742 to 0.750 and the test counts toward their centres, because the first integrator no
+longer loses about 1.1 % of its state a cycle; sndr_peak rests on the second integrator's designed
+1 % loss (the ideal loop peaks at 70.14 dB by the same method), whose cost at small inputs is
+given under the notes for use below.
 
 ## Other figures
 
 | Quantity | Condition | Value | From |
 | --- | --- | --- | --- |
 | Ideal loop peak SNDR | same method, no circuit | 70.14 dB at -1.75 dBFS | model bench |
-| Peak SNDR amplitude | fitted model | -1.5 dBFS at every corner (the ideal loop peaks at -1.75 dBFS) | model bench |
-| Common-mode rejection | 50 Hz, fitted model | 39.1, 39.0 and 38.7 dB at tt, ss and ff | model bench |
-| Overload recovery | 1.0 V differential for 16 cycles, back to 0.45 V | 0 cycles on the model; 8 cycles on the transistors at ss | model bench; `make overload` (doc/notes/overload-recovery.md) |
-| Input-referred offset | block run of both integrators, tt, 8 samples | 3.35 to 6.21 mV | testcount |
-| First-integrator state leak | block run, each branch | 0.9 to 1.5 % a cycle over the corners, against about -0.1 % in ctgain (doc/notes/vtop-c3-coupling.md) | model bench |
-| Latest done1, done2 after the phase edge | tt, ss, ff | done1 3.87, 4.96 and 3.13 us and done2 7.31, 9.69 and 6.39 us at tt, ss and ff, up to 5.17 and 9.71 us under mismatch | dc |
-| Held outputs | every corner and sample | 0.46 to 1.35 V (vo1) and 0.54 to 1.24 V (vo2) | dc |
+| Peak SNDR amplitude | fitted model | -1.75 dBFS at every corner | model bench |
+| Common-mode rejection | 50 Hz, fitted model | 37.9, 37.7 and 38.5 dB at tt, ss and ff | model bench |
+| Overload recovery | 1.0 V differential for 16 cycles, back to 0.45 V | 0 cycles on the model; 9 and 10 cycles on the transistors at ss and ff (commit c6b94cc) | model bench; `make overload` (doc/notes/overload-recovery.md) |
+| Input-referred offset | block run of both integrators, tt, 8 samples | -2.63 to +2.10 mV | testcount |
+| First-integrator state leak | block run, each branch | -0.08 to +0.06 % a cycle at tt, -0.06 to +0.04 % at ss, -0.01 to +0.03 % at ff; ctgain holds 100.035, 99.907 and 99.960 % | model bench, ctgain |
+| Second-integrator loss | block run, each branch, designed 1 % | 0.98 and 1.18 % at tt, 0.74 and 1.32 % at ss, 0.80 and 1.12 % at ff | model bench |
+| Differential-to-common-mode conversion | second integrator, each cycle's differential step, dc runs | -0.14, -0.87 and -0.22 % at tt, ss and ff, -0.11 to -0.16 % in the mismatch samples | dc, `measure/cmconversion.py` |
+| Latest done1, done2 after the phase edge | tt, ss, ff | done1 4.04, 4.82 and 3.24 us and done2 7.55, 8.92 and 6.51 us at tt, ss and ff, up to 5.52 and 10.25 us under mismatch | dc |
+| Held outputs | every corner and sample | 0.57 to 1.24 V (vo1) and 0.61 to 1.18 V (vo2) | dc |
 | Reference power | tt | 1.41 uW from vcm and 0.018 uW from vrefp, and returns 0.72 uW into vrefn, most of it the island divider's 1.8 uA | dc |
 | Area of the first integrator | drawn | 297.7 um x 110.7 um | layout |
-| MOSFETs | standard cells included | 451 (schematic), 455 in the dc netlist (split devices of the drawn integrator) | dc |
+| MOSFETs | standard cells included | 473 (schematic), 475 in the dc netlist (split devices of the drawn integrator) | dc |
 
 ## Plots
 
@@ -118,7 +128,7 @@ The first integrator as drawn:
 The model plots are drawn by `doc/model_plots.py` from the model bench's run folders (tt first),
 the transfer by `doc/plots.py` from a dc run and a cmfb run, and the layout by
 `doc/layout_image.py` from the GDS. All are generated files. The plots shown were drawn from the
-CI run of 2026-12-24 (its model run folders at tt, ss and ff, and its dc and cmfb folders at tt).
+CI run of commit 0e2b113 (its model run folders at tt, ss and ff, and its dc and cmfb folders at tt).
 
 ## Notes for use
 
@@ -130,8 +140,16 @@ The island level divider draws about 1.8 uA from vcm into vrefn. With the bench'
 sources that lowers vcm and raises vrefn by about 1.8 mV each, which is common mode to both
 branches.
 
-A transfer whose ZCD already reads below its threshold after the preset (about 320 ns at tt)
-ends at once with its output at vdd. A stalled first transfer is ended by a timer after 14 to
-24 us (bias bench at the crossings, doc/notes/crossings.md). At ss the modulator leaves a 1.0 V
-differential step within 8 cycles of the input's return, and a 0.9 V upset of either common mode
-within 12 cycles, with no reset (doc/notes/overload-recovery.md). Only ss was run for these.
+The second integrator loses 1 % of its state a transfer by design (a 30 fF capacitor across C4
+for the transfer, doc/notes/sequencer-rebuild.md). It lifts the peak SNDR of the ideal loop from
+70.14 to 70.91 dB at no cost in DC gain, but it costs small inputs about 1 dB of in-band
+quantization noise: the ideal loop gives 49.25 dB against 50.16 dB at -20 dBFS, and 28.72 dB
+against 29.92 dB at -40 dBFS (12 seeds each, the review's loop model, build/review/smallsig.py).
+
+A transfer whose ZCD already reads below its threshold after the preset (about 420 ns at tt)
+ends at once with its output at vdd. A stalled first transfer is ended by a timer after 9.5 to
+16.4 us, and a stalled second transfer 5.2 to 8.9 us after its ramp began, with its dump and
+hold (bias bench at the crossings, doc/notes/second-stall.md). At ss and ff the modulator leaves a
+1.0 V differential step within 9 and 10 cycles of the input's return, and a 0.9 V upset of either
+common mode within 13 and 9 cycles, with no reset (doc/notes/overload-recovery.md, commit
+c6b94cc).

@@ -120,7 +120,32 @@ doc/notes/sndr-method.md the fitted model is back within 0.02 of its density in 
 128-bit window after the step (0 cycles at tt, ss and ff in the CI run of 2026-12-24), and the
 ideal loop after 20 cycles.
 
+## After the sequencer rebuild
+
+`make overload` and both upsets of `make cmupset` now run at ss and ff. They were run on the
+design of commit c6b94cc (C3 parked between transfers, the 120 ns sample, the designed 1 % loss,
+the split stall timer; doc/notes/sequencer-rebuild.md) in build/overload, build/cmupset1 and
+build/cmupset2. Commit 558d462 then took seven MOSFETs out of the phase generator without
+changing the order of the transfers (C1's top, the holds and the input switches follow C3's sample
+by a few gates, and the timer halves are joined by the second preset's delay).
+
+| Run | Corner | Upset | Settled | Clipping | Stalls |
+| --- | --- | --- | --- | --- | --- |
+| overload, 1.0 V step in and out | ss | step clipped 7 cycles | 9 cycles (first common mode 1, second 9), density 0.75 after | 9 cycles, the last in cycle 9 | 0 |
+| overload | ff | step clipped 7 cycles | 10 cycles (1, 8), density 0.75 after | 10 cycles, the last in cycle 10 | 0 |
+| cmupset1, kick1=0.7u | ss | first common mode 913 mV off, second 287 mV | 13 cycles (first 7) | 4 cycles, the last in cycle 6 | 2 first-transfer stalls |
+| cmupset1 | ff | first 761 mV off, second 392 mV | 9 cycles (first 8) | 1 cycle | 0 |
+| cmupset2, kick2=0.45u | ss | second common mode 915 mV off | 11 cycles | 4 cycles, the last in cycle 7 | 0 |
+| cmupset2 | ff | second 829 mV off | 9 cycles | 2 cycles, the last in cycle 3 | 0 |
+
+cmupset1 at ss was run again on commit 558d462 (build/cmupset1_final): it settled in 9 cycles
+(first common mode 7, second 9) with 3 cycles clipped, the last in cycle 5, and the same 2 stalls.
+
+Every run recovers by itself within the 16 cycles of the plan, and the upset with two stalled
+first transfers at ss settles with the second transfers ended by their own timer. vtop moves by
+under 0.06 mV in every run.
+
 ## Not run
 
-Only ss was run on the transistors. The settling figures here are not the cm_settle row, which
-applies to upsets of 0.25 to 0.4 V.
+Before the rebuild only ss was run on the transistors. The settling figures here are not the
+cm_settle row, which applies to upsets of 0.25 to 0.4 V.

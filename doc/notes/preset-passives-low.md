@@ -42,3 +42,18 @@ gap and decision figures as before (its supply current at ff_passives_high goes 
 
 Fix: the longer preset is kept. The dc runs and the other benches at tt and ff have not been
 repeated with it.
+
+## Margin measured at the crossing
+
+The 215 ns above was scaled, not measured, and left about 2 % over the 210 ns the lift and the
+ZCD needed. Both preset delays now take l = 1290 (about 420 ns at tt), and the cmfb post script
+measures the margin in every run: the shortest preset of the record against the longest time
+from a preset's start to the last rise of its ZCD, over every transfer that ends the preset with
+its ZCD high (a clip counts apart).
+
+| Run | Shortest preset | Longest need | Margin | cm_settle |
+| --- | --- | --- | --- | --- |
+| cmfb at ss_passives_low, bench's own kick (build/cmfb_spl) | 279.7 ns | 214.7 ns (first integrator, after the kick) | 30.2 % | 10 cycles |
+
+The second integrator needed at most 91.6 ns there and clipped once, in the kicked cycles. That
+run had the designed loss at 0.5 %, whose size does not reach the first integrator's preset.

@@ -119,3 +119,53 @@ are still missed, so the item stays in signoff/pending with these figures.
 A second CI run on commit 32f4080 gave the same timepoint counts and figures at 5.05 ms a
 timepoint, and `.ci/run` took 67.5 minutes, so the wall time of one design moves by a quarter
 with the machine.
+
+## Fourth round: where the timepoints go, and the sequencer rebuilt
+
+To count the cost of each event, a 6-cycle copy of the dc deck at ss (the run.sp of `make
+accuracy`, cut to 6 cycles, one thread, writing the sequencer's logic nets with wrdata) was run
+before and after the rebuild of doc/notes/sequencer-rebuild.md, and `python3 -m measure.stepcost`
+gave every accepted timepoint of cycles 3 to 6 to the cluster of events before it (events closer
+than 60 ns merged). The runs are build/cost/prof/r_old (before), r_v6 (the rebuild with every
+event merged into its trip) and r_v11 (the rebuild as kept).
+
+| Cluster, in time order | Before (timepoints a half cycle) | All merged (r_v6) | As kept (r_v11) | Target |
+| --- | --- | --- | --- | --- |
+| phase edge: old phase off, gap, new phase on, first preset start | 629 | 536 | 678 | 270 |
+| zcd rising inside a preset, when more than 60 ns after the edge | 62 | 44 | 43 | 30 |
+| end of the first preset | 129 | 124 | 124 | 50 |
+| first trip: done1, C1 off the island, ramp off | 334 | 404 (with the sample and the second preset start) | 269 | 120 |
+| C3's sample and the second preset start | 202 (250 ns after the trip) | merged above | 343 (120 ns after the trip) | 80 |
+| end of the second preset | 100 | 125 | 124 | 50 |
+| second trip: done2, C3 parked, dumps | 348 | 305 | 284 | 150 |
+| quiet steps at the 0.5 us maximum step | 54 | 55 | 55 | 50 |
+| total | 1,858 (3,716 a cycle) | 1,591 (3,183 a cycle) | 1,921 (3,842 a cycle) | 800 (1,600 a cycle) |
+
+The phase edge row adds the clusters that start at the fall of phase 1 and of phase 2, each of
+which comes every other half cycle. The fully merged version took 14 % off the count of cycles 3
+to 6, but it lost whole second transfers, put a kicked vo1 into C3's sample and failed `make
+accuracy` (doc/notes/done2-latch-flip.md, doc/notes/sequencer-rebuild.md). Each fix gave back
+an event: the 120 ns wait before C3's sample, and the second preset delay and the 120 ns delay
+emptied at the phase edge. The kept version takes 3 % more timepoints a cycle than the old one
+in this deck. Merging delays did not halve the cost of the events that remain: a trip still sets
+off 30 to 40 gate transitions spread over a few nanoseconds, ngspice follows each with steps of
+10 to 20 ps, and the analog nodes that the switches kick (islands, vo1, vo2, vtop, the ZCD
+stages) relax over the next hundreds of nanoseconds at steps set by the truncation error.
+
+Other levers, each on the same 6-cycle deck at ss:
+
+| Change | Accepted timepoints (6 cycles) | Transfers | Run |
+| --- | --- | --- | --- |
+| baseline, before the rebuild | 18,019 | correct | build/cost/prof/r_old |
+| trapezoidal method, trtol 1 | 13,026 (-28 %) | not checked | build/cost/prof/trap |
+| trapezoidal method, trtol 1, merged rebuild | 9,524 | broken: second transfers ended up to 355 mV above the threshold | build/cost/prof/r_new2trap |
+| gear with maxord 3 | 18,313 | ngspice kept order 2 | build/cost/prof/g3 |
+| maximum step 2 us | 17,795 (-1.2 %) | correct | build/cost/prof/ms2 |
+| reltol 3e-4, merged rebuild | 9,168 | broken: first transfers ended up to 334 mV above the threshold | build/cost/prof/r_rt3e-4 |
+| reltol 5e-4, merged rebuild | 7,247 | broken, the same way | build/cost/prof/r_rt5e-4 |
+| the rebuild as kept | 17,413 over the whole record (3 % more a cycle in cycles 3 to 6) | correct | build/cost/prof/r_v11 |
+
+The trapezoidal method and a looser reltol both let the done latches and the ZCD trips go
+wrong, as in doc/notes/simulator-tolerance.md, so the project keeps gear at reltol 1e-4 and
+trtol 1. The target of 1,600 timepoints a cycle stays missed, and the item stays open in
+signoff/pending with the figures of the CI run.

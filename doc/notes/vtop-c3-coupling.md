@@ -33,3 +33,32 @@ integrator's input gain at 0.491 to 0.509 over the three corners. cm_settle rose
 at every corner to 9, 8 and 9 at tt, ss and ff, set by the second integrator's loop (the first
 settles in 4 at tt), still within the 16 of the row. The cause of that slower settling was not
 looked into.
+
+## The leak mended
+
+The cause was C3 returning to track vo1 at done2 while vo1 floated on C2 and the first island.
+The rebuilt sequencer (doc/notes/sequencer-rebuild.md) parks C3 from done2 to the next gap, its
+top on vtop and its bottom on vcm, with Cd2's bottom on vcm too, so nothing touches vo1 once the
+first transfer has ended. ctgain now loads the first integrator with the second integrator's own
+sampler (spice/sampler2.spice), so it sees the same switch network as the modulator.
+
+The model bench's block runs (`signoff sim signoff/addsepd.toml model --corner tt,ss,ff`, folder
+build/model, designed loss 1 %) fit these first-integrator leaks a cycle:
+
+| Corner | p branch | n branch |
+| --- | --- | --- |
+| tt | -0.12 % | +0.12 % |
+| ss | -0.06 % | +0.03 % |
+| ff | +0.03 % | -0.01 % |
+
+Against 0.9 to 1.5 % before. Runs of the same bench on the two earlier loss sizes fit -0.06 to
++0.07 % at tt (build/model_l05 and build/model_l07), so the tt figures above scatter by about
+0.1 % from run to run, about the precision of a 13-transfer fit of the leak, and their signs
+differ between the branches.
+
+The CI run of commit 0e2b113 (the preset resistor from tr1, the input switch after s1) fits
++0.06 and -0.08 % at tt, -0.06 and +0.04 % at ss and +0.03 and -0.01 % at ff (p and n), and its
+ctgain runs hold 100.035, 99.907 and 99.960 % of the state a cycle, so both methods now give at
+most 0.1 % at every corner in the same run. The tt fit is still within about 0.1 % of the fit's
+run-to-run scatter, so the first integrator's leak is bounded at about 0.1 % and not resolved
+below that.
