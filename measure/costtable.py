@@ -1,9 +1,11 @@
-"""Timepoints and transient CPU time of every ngspice run under a signoff run folder, per bench.
+"""Timepoints and transient time of every ngspice run under a signoff run folder, per bench.
 
     python -m measure.costtable build/signoff/addsepd build/signoff/integrator1
 
 Each ngspice log that prints its accepted timepoints (rusage) or its data rows counts once. The
-bench is the folder under spec/ that holds the log. The table goes to the README's cost section.
+bench is the folder under spec/ that holds the log. ngspice's "Transient analysis time" is elapsed
+(wall-clock) time, not CPU time: with a core shared, or its time taken by the host, it grows while
+the CPU time does not. The table goes to the README's cost section.
 """
 
 import re
@@ -63,7 +65,7 @@ def main(argv=None):
     if not roots:
         raise SystemExit(__doc__)
     table = collect(roots)
-    print("| Bench | ngspice runs | Accepted timepoints | Transient CPU | ms a timepoint |")
+    print("| Bench | ngspice runs | Accepted timepoints | Transient time (elapsed) | ms a timepoint |")
     print("| --- | --- | --- | --- | --- |")
     total = [0, 0, 0.0]
     for bench in sorted(table, key=lambda name: -table[name][1]):

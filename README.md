@@ -36,8 +36,8 @@ noise of that shared conveyor land equally on both branches and cancel in the di
 failures stand in `signoff/pending` ends SIGNOFF OPEN. The items in `signoff/pending` now are the
 project's own (the run cost, the noise stretch goal, the second integrator's differential-to-common-mode
 conversion, the MOSFET budget of the next step and one fault of signoff itself), which signoff
-does not judge. The figures below are from the CI run of 2026-12-24 (`.ci/run` on a fresh clone of
-commit 0e2b113, which runs `make check`), in which both configurations ended SIGNOFF PASS with
+does not judge. The figures below are from the CI run of 2026-12-25 (`.ci/run` on a fresh clone of
+commit 78f6f31, which runs `make check`), in which both configurations ended SIGNOFF PASS with
 both planted faults of each caught. The first integrator is simulated from its extracted layout
 (capacitance only) in every bench that includes it, and every other block from its schematic with
 estimated wire loads. The model rows use the real-number model with parameters from block runs at
@@ -86,9 +86,10 @@ Overload, common-mode upsets and the crossings of the ranges are run outside CI 
 `make cmupset`, `make crossings`). On the rebuilt sequencer (commit c6b94cc), a 1.0 V differential
 step recovered 9 and 10 cycles after the input returned at ss and ff, and a 0.9 V upset of either
 common mode settled within 13 cycles at ss and ff, one of them through two stalled first transfers
-(doc/notes/overload-recovery.md). The later commits (seven MOSFETs fewer, the input switch after
+(doc/notes/overload-recovery.md). The later steps (seven MOSFETs fewer, the input switch after
 s1, the preset resistor from tr1) repeated only the first-integrator upset at ss (9 cycles, commit
-558d462). `make crossings` was last run as a whole on commit b9013c9, before the rebuild
+558d462). These commits are steps of the rebuild that were committed together as 78f6f31
+(doc/notes/sequencer-rebuild.md). `make crossings` was last run as a whole on commit b9013c9, before the rebuild
 (doc/notes/crossings.md); since the rebuild its cmfb bench at ss_passives_low has been run alone
 (preset margin 31.5 %, cm_settle 10 cycles, doc/notes/preset-delay-current.md). The model runs
 the same step at every corner (0 cycles by the rule of doc/notes/sndr-method.md).
@@ -218,9 +219,9 @@ The datasheet's model plots come from `doc/model_plots.py` on the same run's mod
 
 The MOSFET counts include the standard cells' transistors and come from `measure/devices.py` on
 spice/addsepd.spice with the standard cells of a model run. The drawn first integrator splits its
-ZCD input pair and cascodes into halves, so its extracted netlist has 51, and the dc run of commit
-558d462 counted 473 (469 in the schematic then, 473 now, with the s1 inverter of the input switch). Sizes are derived by `sizing/gmid.py` (gm/ID tables from ngspice
-sweeps), `sizing/conveyor.py` (ZCD and ramp sink) and `sizing/switches.py` (every switch, from
+ZCD input pair and cascodes into halves, so its extracted netlist has 51, and the dc run of the
+CI run of commit 78f6f31 counted 475 (its post log), against 473 in the schematic. Sizes are
+derived by `sizing/gmid.py` (gm/ID tables from ngspice sweeps), `sizing/conveyor.py` (ZCD and ramp sink) and `sizing/switches.py` (every switch, from
 on-resistance at ss and off-leakage at ff). `make sizing` reruns them.
 
 ## Pins
@@ -395,26 +396,31 @@ unit, so the ratio C1/C2 holds within 0.05 %. The picture is a generated file, d
 | --- | --- | --- | --- |
 | MOSFETs in the modulator, standard cells included (dc netlist) | 475 | 475 | under 480 |
 | Accepted timepoints a cycle, dc run | 3,307 | 3,339 | 1,600 |
-| Milliseconds a timepoint, dc run | 5.39 | 5.31 | |
-| Wall time of CI (`.ci/run`, eight cores, empty HOME, fresh clone) | 77.6 min | | 60 min |
-| CPU time of CI | 506 min | | |
+| Milliseconds a timepoint (elapsed), dc run | 6.84 | 6.54 | |
+| Wall time of CI (`.ci/run`, eight cores, empty HOME, fresh clone) | 90.9 min | | 60 min |
+| CPU time of CI (user and system, `/usr/bin/time`) | 472 min | | |
 
-These are from the CI run of commit 0e2b113 (2026-12-24), whose dc runs took 4.9 to 5.6 ms a
-timepoint on this machine. Per bench, over every ngspice run of both configurations
+These are from the CI run of commit 78f6f31 (2026-12-25), whose dc runs took 6.5 to 6.8 ms a
+timepoint. The same netlists took 4.9 to 5.6 ms a timepoint, 77.6 minutes and 506 CPU minutes in
+the CI run of commit 0e2b113 a day earlier (a step of the rebuild, doc/notes/sequencer-rebuild.md),
+with the same accepted timepoints to the point. ngspice's transient time is elapsed time (a run
+sharing one core with a busy loop printed 214 s against 107 s of CPU), and on the machine of the
+later run /proc/stat, read after it, counted a fifth of all its time since boot, three minutes
+before the run, as stolen by the host, so the same work took longer though it used less CPU. Per bench, over every ngspice run of both configurations
 (`python3 -m measure.costtable build/signoff/addsepd build/signoff/integrator1`, a generated
 table; the dc row includes the block runs of its post script, the model row those of the planted
 Cd2 fault, and "untimed" logs print their timepoints but not their transient time):
 
-| Bench | ngspice runs | Accepted timepoints | Transient CPU | ms a timepoint |
+| Bench | ngspice runs | Accepted timepoints | Transient time (elapsed) | ms a timepoint |
 | --- | --- | --- | --- | --- |
-| dc | 19 | 4,069,206 | 342.0 min (9 untimed) | n/a |
-| testcount | 40 | 964,812 | 38.5 min (24 untimed) | n/a |
-| model | 24 | 672,167 | 25.8 min (18 untimed) | n/a |
-| ctgain | 5 | 580,879 | 53.2 min | 5.49 |
-| cmfb | 3 | 340,195 | 27.2 min | 4.79 |
-| startup | 3 | 23,919 | 1.2 min | 3.10 |
+| dc | 19 | 4,069,206 | 426.9 min (9 untimed) | n/a |
+| testcount | 40 | 964,812 | 69.6 min (24 untimed) | n/a |
+| model | 24 | 672,167 | 18.1 min (18 untimed) | n/a |
+| ctgain | 5 | 580,879 | 59.8 min | 6.18 |
+| cmfb | 3 | 340,195 | 30.8 min | 5.43 |
+| startup | 3 | 23,919 | 3.4 min | 8.60 |
 | noise | 1 | 1 | 0.0 min (1 untimed) | n/a |
-| all | 95 | 6,651,179 | 487.8 min | |
+| all | 95 | 6,651,179 | 608.7 min | |
 
 The runs other than the seven dc transients add up to about 2.9 million timepoints, against
 about 1.1 million for two dc runs, so that target is missed too. The block run of the model
@@ -423,8 +429,8 @@ about 1.1 million for two dc runs, so that target is missed too. The block run o
 is about where it was before the sequencer rebuild, for the reasons in doc/notes/run-cost.md, and
 the item stays in `signoff/pending`. `make accuracy` compares the ends of every transfer of a
 12-cycle run at the project's tolerances with a tight reference (reltol 1e-5, 5 ns maximum step).
-It runs outside CI. On commit 0e2b113 at ss it agreed within 0.26 mV (first integrator) and
-2.99 mV (second) against limits of 4 and 9 mV, at 3,169 timepoints a cycle (build/accuracy).
+It runs outside CI. On commit 0e2b113 (the netlists of 78f6f31) at ss it agreed within 0.26 mV
+(first integrator) and 2.99 mV (second) against limits of 4 and 9 mV, at 3,169 timepoints a cycle (build/accuracy).
 
 Every bench runs with method=gear, reltol=1e-4 and trtol=1, with the KLU solver and device
 bypass. Looser settings let latches of the standard cells flip inside a time step and misplace

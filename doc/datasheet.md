@@ -67,8 +67,8 @@ named below the table.
 | flow_setup_slack | at least 0 ns | 11,717.6 ns | | | | flow, slow and fast with 5 % derate |
 | flow_hold_slack | at least 0 ns | 0.213 ns | | | | flow, slow and fast with 5 % derate |
 
-All figures are from the CI run of 2026-12-24 (`.ci/run` on a fresh clone of commit 0e2b113, which
-runs `make check`, 77.6 minutes on eight cores), in which signoff/addsepd.toml and
+All figures are from the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit 78f6f31, which
+runs `make check`, 90.9 minutes on eight cores), in which signoff/addsepd.toml and
 signoff/integrator1.toml both ended SIGNOFF PASS, with both planted faults of each caught. The
 power at ss and ff is printed beside the row, which the specification sets at tt. The sfdr and
 noise_stretch rows are stretch goals and gate nothing; the model's SFDR is read at its peak-SNDR
@@ -128,7 +128,7 @@ The first integrator as drawn:
 The model plots are drawn by `doc/model_plots.py` from the model bench's run folders (tt first),
 the transfer by `doc/plots.py` from a dc run and a cmfb run, and the layout by
 `doc/layout_image.py` from the GDS. All are generated files. The plots shown were drawn from the
-CI run of commit 0e2b113 (its model run folders at tt, ss and ff, and its dc and cmfb folders at tt).
+CI run of commit 78f6f31 (its model run folders at tt, ss and ff, and its dc and cmfb folders at tt).
 
 ## Notes for use
 

@@ -45,7 +45,8 @@ each, is what would show it.
 measured cycles and fits cm(k) = a cm(k-1) + c (d(k) - d(k-1)) + b, with cm the mean of the two
 branches and d their difference, so c is the part of each cycle's differential step that lands in
 the common mode; a test checks it on synthetic records with a known c. On the seven dc runs of
-the CI run of commit 0e2b113:
+the CI run of commit 0e2b113, and the same to the last digit printed on those of the CI run of
+commit 78f6f31 (`python3 -m measure.cmconversion` on its seven dc folders):
 
 | Run | c | a | cm rms | Residual | d rms |
 | --- | --- | --- | --- | --- | --- |

@@ -169,3 +169,15 @@ The trapezoidal method and a looser reltol both let the done latches and the ZCD
 wrong, as in doc/notes/simulator-tolerance.md, so the project keeps gear at reltol 1e-4 and
 trtol 1. The target of 1,600 timepoints a cycle stays missed, and the item stays open in
 signoff/pending with the figures of the CI run.
+
+## Elapsed time against CPU time
+
+The README's per-bench table sums ngspice's "Transient analysis time", which is elapsed time: a
+small RC deck run on one core beside a busy loop on the same core printed 214.4 s of analysis
+time, while `/usr/bin/time` counted 68 s user and 39 s system. In the CI run of commit 78f6f31
+the sum over all runs came to 608.7 minutes, more than the 472 CPU minutes of the whole `.ci/run`;
+that machine's /proc/stat, read after the run, counted 1,000,313 of its 4,855,633 ticks since
+boot (three minutes before the run) as stolen by the host. The same netlists and the same
+accepted timepoints took 77.6 minutes in the CI run of commit 0e2b113 and 90.9 minutes in that of
+78f6f31. So the accepted timepoints are the machine-independent figure; the milliseconds a
+timepoint say how fast the machine was during that run, steal included.

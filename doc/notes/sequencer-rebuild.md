@@ -107,3 +107,13 @@ and its bottom on vcm, like C3.
 
 The change was reviewed before it was built, and the findings are in doc/design_review.rst
 (R28 to R34).
+
+## Commits named in these notes
+
+The rebuild was made in steps, and the notes name a run by the step it ran on: 91096b3, d317b4f,
+636bb18, c6b94cc, 558d462 and 0e2b113. Those steps were committed together as one commit, 78f6f31, and
+are not in the history; their run folders were not kept. After 0e2b113 came measure/cmconversion.py,
+the re-aimed patch of the planted input-switch fault and the documents. The fresh-clone CI run of
+78f6f31 gave every figure that the README and the datasheet had printed from the CI run of
+0e2b113, to the digits printed, the same accepted timepoints in each bench's sum, and plots
+byte for byte the same when drawn from its folders (README, "Simulation cost").
