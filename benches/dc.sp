@@ -30,8 +30,9 @@ rrfn rfn_s vrefn 1k
 xdut vdd 0 clk rst_n inp inn vcm vrefp vrefn dout test_en test_sel addsepd
 cdout dout 0 10f
 
+* vx2 and vt2 let measure/cmconversion.py read the second integrator's C4 voltage beside vo2
 .save v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2) i(vsup)
-+ v(vcm) i(vvcm) v(vrefp) i(vrfp) v(vrefn) i(vrfn)
++ v(vcm) i(vvcm) v(vrefp) i(vrfp) v(vrefn) i(vrfn) v(xdut.xint2.vx2) v(xdut.xint2.vt2)
 .tran 0.5u {162*tclk+2u}
 
 .control
@@ -39,6 +40,6 @@ run
 rusage accept rejected trantime
 set wr_singlescale
 set wr_vecnames
-wrdata dc.txt v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2) i(vsup) v(vcm) i(vvcm) v(vrefp) i(vrfp) v(vrefn) i(vrfn)
+wrdata dc.txt v(dout) v(xdut.ph1) v(xdut.ph2) v(xdut.tr1) v(xdut.tr2) v(xdut.vo1) v(xdut.vo2) i(vsup) v(vcm) i(vvcm) v(vrefp) i(vrfp) v(vrefn) i(vrfn) v(xdut.xint2.vx2) v(xdut.xint2.vt2)
 .endc
 .end

@@ -2,6 +2,7 @@
 
     python3 -m measure.cmconversion RUN_FOLDER [RUN_FOLDER ...]
     python3 -m measure.cmconversion --by-level RUN_FOLDER [...]   also cm against the lower branch
+    python3 -m measure.cmconversion --state RUN_FOLDER [...]      the C4 voltage vo2 - vx2, not vo2
 
 Each folder is a run folder of the dc bench (its dc.txt and run.sp). The held output of the
 second integrator after each branch's transfer gives, over the measured cycles, the common mode
@@ -12,6 +13,11 @@ cm = (p + n)/2 and the difference d = p - n, which are fitted by least squares t
 c is the part of each cycle's differential step that lands in the common mode, and a what the
 common-mode loops leave of the last cycle's. The residual is common-mode movement that neither
 explains (a level-dependent conversion shows there, not in c).
+
+After a transfer, vx2 and vo2 float together on C4, and the threshold's update and the ZCD's
+recovery move the pair by up to tens of millivolts at ss without changing the charge on C4, the
+integrator's state. --state reads vo2 - vx2 at the same instants instead of vo2 (the dc bench
+saves vx2 for it; a dc.txt without that column is an error).
 """
 
 import re
@@ -65,9 +71,14 @@ def run_vdd(folder):
     return found.pop()
 
 
-def held_outputs(folder):
-    table = read_table(str(Path(folder, "dc.txt")), COLUMNS)
-    return branch_states(table, "2", run_vdd(folder), *MEASURED)
+VX2 = "v(xdut.xint2.vx2)"
+
+
+def held_outputs(folder, state=False):
+    """(p, n) held vo2 after each measured transfer, or the C4 voltage vo2 - vx2 if state."""
+    table = read_table(str(Path(folder, "dc.txt")), COLUMNS + ([VX2] if state else []))
+    signal = table["v(xdut.vo2)"] - table[VX2] if state else None
+    return branch_states(table, "2", run_vdd(folder), *MEASURED, signal=signal)
 
 
 def measure(p, n):
@@ -82,11 +93,12 @@ LEVEL_EDGES = np.arange(0.50, 0.951, 0.05)
 
 def main(arguments):
     levels = "--by-level" in arguments
-    folders = [argument for argument in arguments if argument != "--by-level"]
+    state = "--state" in arguments
+    folders = [argument for argument in arguments if argument not in ("--by-level", "--state")]
     if not folders:
         raise SystemExit(__doc__)
     for folder in folders:
-        p, n = held_outputs(folder)
+        p, n = held_outputs(folder, state)
         figures = measure(p, n)
         print(folder + ": " + ", ".join(f"{key}={value:.4g}" for key, value in figures.items()))
         if levels:

@@ -44,16 +44,20 @@ def held_after_transfer(time, signal, windows, ends, after=AFTER_DONE):
     return sample(time, signal, at)
 
 
-def branch_states(table, stage, vdd, first, last):
-    """(p, n) output of one integrator of the whole modulator after each transfer of cycles first to last."""
+def branch_states(table, stage, vdd, first, last, signal=None):
+    """(p, n) output of one integrator of the whole modulator after each transfer of cycles first to last.
+
+    signal, if given, is read at the same instants instead of the output (a column of the same table).
+    """
     time = table["time"]
+    held = table[f"v(xdut.vo{stage})"] if signal is None else signal
     states = []
     for phase in ("v(xdut.ph1)", "v(xdut.ph2)"):
         windows = phase_windows(time, table[phase], vdd, cycle_start(first), cycle_start(last + 1))
         if len(windows) != last - first + 1:
             raise ValueError(f"found {len(windows)} {phase} pulses in cycles {first} to {last}")
         ends = transfer_ends(time, table[f"v(xdut.tr{stage})"], windows, vdd)
-        states.append(held_after_transfer(time, table[f"v(xdut.vo{stage})"], windows, ends))
+        states.append(held_after_transfer(time, held, windows, ends))
     return tuple(states)
 
 

@@ -84,4 +84,45 @@ much under 0.79 V, so this record cannot tell a level-dependent error of the hel
 even-order one, the same in both branches) from one of the n branch alone. Either way the linear
 fits above take a slice of it. The next step is a block run of the second integrator at ss that
 reads each transfer's end against its start level (ramp slope, ZCD delay and overshoot against
-vo2), which has not been made.
+vo2); the section below reads the model bench's block runs that way.
+
+## The held output against the C4 voltage
+
+The record above reads vo2 100 ns after each transfer ends. At that point vx2 and vo2 float
+together on C4: the conveyor, Cl, C3's top and the CMFB's sense switch have all let go at done2,
+so besides C4 the pair sees only junctions, gates and 36 fF of estimated wire load. Two
+things happen after done2 that can move it. The CMFB's hold switch closes at the same edge, so
+vt2 steps to the OTA's new output, and vt2 is also the gate of the ZCD's cascodes; and the ZCD's
+output falls back over about 90 ns after the trip. Which of the two couples into vx2, or how
+much each, was not separated; vo2 follows vx2 through C4, which keeps its charge.
+
+Read from the block runs of the model bench at tt, ss and ff in the CI run of commit 78f6f31
+(build/signoff/addsepd/spec/model/CORNER/blocks/transfers.txt, which save vo2, vx2, vt2 and tr2),
+from 5 ns before each of the last 24 second transfers ends to 1 us after:
+
+| Corner | vo2 moves by | vo2 - vx2 (the state) moves by |
+| --- | --- | --- |
+| tt | spread 12.5 mV | spread 1.1 mV |
+| ss | -17.0 mV (held 0.45 V) to +11.7 mV (held 1.00 V), spread 28.6 mV | +0.7 to +5.3 mV, spread 4.6 mV |
+| ff | spread 13.3 mV | spread 0.8 mV |
+
+At ss the move of vo2 is not monotonic in the held level: it rises from -17 mV at 0.45 V to
++12 mV near 1.0 V and falls back to -6 mV at 1.33 V, an even-order shape that a
+differential record turns into common mode, as in the table by level above. A copy of that block
+deck run again outside signoff for 10 cycles with the CMFB, Cl, C3 and ZCD nodes saved
+(build/probe_conv, not kept) shows the order of events at one transfer that ended at 0.947 V:
+tr2 falls, the switch charge drops vo2 and vx2 by about 25 and 20 mV at once, hold2 rises in
+the same nanosecond, vt2 climbs 14 mV toward the OTA's output over 50 ns, and vo2 and vx2 climb
+by 31 and 23 mV over the next 110 ns, while vo2 - vx2 ends 1.7 mV above its value 12 ns
+before the edge.
+
+So most of the level-dependent common mode in the held vo2 at ss is a shift of the floating
+pair, which the next transfer does not see: the branch is preset and ramped again, and only C4's
+charge carries over. The part that does reach the state is the spread of vo2 - vx2, 4.6 mV at
+ss, which peaks near 1.0 to 1.1 V. What that gives for the conversion of the state in closed
+loop is not yet measured: the dc bench now also saves vx2 and vt2 (the same run gives the same
+timepoints and values to the last digit with or without them, checked outside signoff on a
+copy of the ss dc deck cut to two cycles), and `python3 -m measure.cmconversion --state` reads vo2 - vx2 at the held instants
+from a dc run folder. No circuit change has been made for this. The quantizer does read vo2
+itself, so the floating shift reaches its decisions, but there it is an error at the loop's
+output, shaped by both integrators.
