@@ -77,10 +77,14 @@ the first integrator's state leak at +0.06 and -0.08 % a cycle (p and n branch) 
 +0.04 % at ss and +0.03 and -0.01 % at ff, where ctgain holds 100.035, 99.907 and 99.960 % of its
 state a cycle. The second integrator's designed loss (1 %) fits at 0.74 to 1.32 %. The ideal
 loop, run by the same bench with the same method, peaks at 70.14 dB at -1.75 dBFS, and the fitted
-model peaks at -1.75 dBFS at every corner. In the dc runs, the second integrator's common mode
-takes -0.14, -0.87 and -0.22 % of each differential step at tt, ss and ff and -0.11 to -0.16 % in
-the mismatch samples (`python3 -m measure.cmconversion` on their run folders,
-doc/notes/cm-conversion.md); the 0.4 % aimed at is missed at ss.
+model peaks at -1.75 dBFS at every corner. In the dc runs, the common mode of the second
+integrator's held output vo2 takes -0.14, -0.87 and -0.22 % of each differential step at tt, ss
+and ff and -0.11 to -0.16 % in the mismatch samples (`python3 -m measure.cmconversion` on their
+run folders), and the common mode of its C4 voltage vo2 - vx2, the integrator's state, takes
++0.02, +0.07 and -0.01 % and -0.03 to +0.01 % (`--state`, on the dc folders of the CI run of
+commit 59eae72). The difference at ss is a shift of vx2 and vo2 floating together after each
+transfer, which the state does not carry (doc/notes/cm-conversion.md). The 0.4 % aimed at is met
+by the state and missed by the held vo2 at ss, and the item stays open in `signoff/pending`.
 
 Overload, common-mode upsets and the crossings of the ranges are run outside CI (`make overload`,
 `make cmupset`, `make crossings`). On the rebuilt sequencer (commit c6b94cc), a 1.0 V differential
@@ -406,7 +410,10 @@ the CI run of commit 0e2b113 a day earlier (a step of the rebuild, doc/notes/seq
 with the same accepted timepoints to the point. ngspice's transient time is elapsed time (a run
 sharing one core with a busy loop printed 214 s against 107 s of CPU), and on the machine of the
 later run /proc/stat, read after it, counted a fifth of all its time since boot, three minutes
-before the run, as stolen by the host, so the same work took longer though it used less CPU. Per bench, over every ngspice run of both configurations
+before the run, as stolen by the host, so the same work took longer though it used less CPU. The
+CI run of commit 59eae72, whose dc bench saves two more nodes, took 60.4 minutes and 381 CPU
+minutes, its dc runs 3.8 to 4.1 ms a timepoint, with the same timepoints in every bench and the
+same values.csv. Per bench, over every ngspice run of both configurations
 (`python3 -m measure.costtable build/signoff/addsepd build/signoff/integrator1`, a generated
 table; the dc row includes the block runs of its post script, the model row those of the planted
 Cd2 fault, and "untimed" logs print their timepoints but not their transient time):

@@ -93,7 +93,7 @@ given under the notes for use below.
 | Input-referred offset | block run of both integrators, tt, 8 samples | -2.63 to +2.10 mV | testcount |
 | First-integrator state leak | block run, each branch | -0.08 to +0.06 % a cycle at tt, -0.06 to +0.04 % at ss, -0.01 to +0.03 % at ff; ctgain holds 100.035, 99.907 and 99.960 % | model bench, ctgain |
 | Second-integrator loss | block run, each branch, designed 1 % | 0.98 and 1.18 % at tt, 0.74 and 1.32 % at ss, 0.80 and 1.12 % at ff | model bench |
-| Differential-to-common-mode conversion | second integrator, each cycle's differential step, dc runs | -0.14, -0.87 and -0.22 % at tt, ss and ff, -0.11 to -0.16 % in the mismatch samples | dc, `measure/cmconversion.py` |
+| Differential-to-common-mode conversion | second integrator, each cycle's differential step, dc runs | held vo2: -0.14, -0.87 and -0.22 % at tt, ss and ff, -0.11 to -0.16 % in the mismatch samples; C4 voltage (the state): +0.02, +0.07 and -0.01 %, -0.03 to +0.01 % in the samples (CI run of commit 59eae72) | dc, `measure/cmconversion.py` (`--state` for the C4 voltage) |
 | Latest done1, done2 after the phase edge | tt, ss, ff | done1 4.04, 4.82 and 3.24 us and done2 7.55, 8.92 and 6.51 us at tt, ss and ff, up to 5.52 and 10.25 us under mismatch | dc |
 | Held outputs | every corner and sample | 0.57 to 1.24 V (vo1) and 0.61 to 1.18 V (vo2) | dc |
 | Reference power | tt | 1.41 uW from vcm and 0.018 uW from vrefp, and returns 0.72 uW into vrefn, most of it the island divider's 1.8 uA | dc |

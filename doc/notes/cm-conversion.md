@@ -126,3 +126,22 @@ copy of the ss dc deck cut to two cycles), and `python3 -m measure.cmconversion 
 from a dc run folder. No circuit change has been made for this. The quantizer does read vo2
 itself, so the floating shift reaches its decisions, but there it is an error at the loop's
 output, shaped by both integrators.
+
+## The C4 voltage in closed loop
+
+The CI run of commit 59eae72 saved vx2 in its seven dc runs (its timepoints and held vo2 figures
+are those of the CI run of 78f6f31 to the last digit printed). `python3 -m measure.cmconversion
+--state` on its dc folders:
+
+| Run | c, held vo2 | c, vo2 - vx2 | a | cm rms | Residual |
+| --- | --- | --- | --- | --- | --- |
+| tt | -0.14 % | +0.02 % | 0.16 | 0.82 mV | 0.81 mV |
+| ss | -0.87 % | +0.07 % | 0.20 | 1.77 mV | 1.70 mV |
+| ff | -0.22 % | -0.01 % | 0.56 | 0.14 mV | 0.11 mV |
+| tt samples 1 to 4 | -0.11 to -0.16 % | -0.03 to +0.01 % | 0.03 to 0.18 | 0.63 to 0.75 mV | 0.62 to 0.73 mV |
+
+(a, cm rms and residual in this table are those of the C4 voltage.) The state converts under
+0.1 % of each differential step at every corner and sample, and its common mode at ss moves by
+1.77 mV rms against 4.74 mV for the held vo2. The 0.87 % at ss belongs to the held output, not to
+what the integrator carries from cycle to cycle. The item stays open in signoff/pending, with both
+figures, because the quantizer does read the held vo2.
