@@ -14,6 +14,8 @@ import sys
 
 import numpy as np
 
+from measure.waves import crossings
+
 
 def read_wrdata(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
@@ -36,18 +38,6 @@ def net_name(vec):
     return s.split(".")[-1]
 
 
-def crossings(t, v, level):
-    """Times and directions (+1 rise, -1 fall) where v crosses level, by linear interpolation."""
-    above = v > level
-    idx = np.nonzero(above[1:] != above[:-1])[0]
-    out = []
-    for i in idx:
-        dv = v[i + 1] - v[i]
-        tc = t[i] + (level - v[i]) / dv * (t[i + 1] - t[i])
-        out.append((tc, 1 if dv > 0 else -1))
-    return out
-
-
 def events(names, data, vdd, nets=None):
     """Sorted (time, label) of every crossing of the given nets (all but time by default)."""
     t = data[:, 0]
@@ -56,8 +46,8 @@ def events(names, data, vdd, nets=None):
         net = net_name(vec)
         if nets is not None and net not in nets:
             continue
-        for tc, d in crossings(t, data[:, k], vdd / 2):
-            ev.append((tc, net + (" rise" if d > 0 else " fall")))
+        for rising, word in ((True, " rise"), (False, " fall")):
+            ev.extend((float(tc), net + word) for tc in crossings(t, data[:, k], vdd / 2, rising))
     ev.sort()
     return ev
 
