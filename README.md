@@ -35,7 +35,7 @@ noise of that shared conveyor land equally on both branches and cancel in the di
 `signoff/integrator1.toml`. Only a last line of SIGNOFF PASS is signed off, and a run whose only
 failures stand in `signoff/pending` ends SIGNOFF OPEN. The items in `signoff/pending` now are the
 project's own (the run cost, the noise stretch goal, the second integrator's differential-to-common-mode
-conversion, the MOSFET budget of the next step and one fault of signoff itself), which signoff
+conversion and one fault of signoff itself), which signoff
 does not judge. The figures below are from the CI run of 2026-12-25 (`.ci/run` on a fresh clone of
 commit 78f6f31, which runs `make check`), in which both configurations ended SIGNOFF PASS with
 both planted faults of each caught. The first integrator is simulated from its extracted layout
@@ -224,8 +224,10 @@ The datasheet's model plots come from `doc/model_plots.py` on the same run's mod
 The MOSFET counts include the standard cells' transistors and come from `measure/devices.py` on
 spice/addsepd.spice with the standard cells of a model run. The drawn first integrator splits its
 ZCD input pair and cascodes into halves, so its extracted netlist has 51, and the dc run of the
-CI run of commit 78f6f31 counted 475 (its post log), against 473 in the schematic. Sizes are
-derived by `sizing/gmid.py` (gm/ID tables from ngspice sweeps), `sizing/conveyor.py` (ZCD and ramp sink) and `sizing/switches.py` (every switch, from
+CI run of commit 78f6f31 counted 475 (its post log), against 473 in the schematic. That is
+under the budget of 480; the unit current sources of the next step add at least 13, which would
+take it over. Sizes are derived by `sizing/gmid.py` (gm/ID tables from ngspice sweeps),
+`sizing/conveyor.py` (ZCD and ramp sink) and `sizing/switches.py` (every switch, from
 on-resistance at ss and off-leakage at ff). `make sizing` reruns them.
 
 ## Pins
